@@ -1,0 +1,1 @@
+"""Placeable CML slices for IHP SG13G2."""

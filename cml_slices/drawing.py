@@ -1,0 +1,224 @@
+"""Slice drawing with klayout.db."""
+
+import math
+import os
+
+import klayout.db as db
+
+from . import devices, rules, template
+
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
+BOUNDARY = (189, 4)
+
+# Emitter pitch of a multi-emitter npn13G2, as the PCell draws it.
+NPN_FINGER_PITCH = 1.85
+
+# Cut pitch in arrays: the kit asks 0.29 um between cuts with three close neighbours.
+ARRAY_SPACE = 0.29
+
+
+def snap(value):
+    """Round a length to the manufacturing grid."""
+    return round(round(value / rules.GRID) * rules.GRID, 3)
+
+
+def _cuts(low, high, size, space, enclosure):
+    """Return the lower edges of the cuts that fit in [low, high]."""
+    room = high - low - 2 * enclosure
+    if room < size - 1e-9:
+        return []
+    count = 1 + int(math.floor((room - size) / (size + space) + 1e-9))
+    used = count * size + (count - 1) * space
+    start = snap(low + enclosure + (room - used) / 2)
+    return [snap(start + i * (size + space)) for i in range(count)]
+
+
+class Slice:
+    """One slice: a top cell with its frame, devices, wires and pins."""
+
+    def __init__(self, name, sites, ports=None, rails=True):
+        self.name = name
+        self.ports = ports
+        self.sites = sites
+        self.width = template.width(sites)
+        self.height = template.HEIGHT
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+        self.pins = []
+        self._layers = {}
+        self.box_on(BOUNDARY, 0, 0, self.width, self.height)
+        if rails:
+            self._frame()
+
+    # Layers
+    def layer(self, name, purpose="drawing"):
+        """Return the layer index of a kit layer by name and purpose."""
+        key = (name, purpose)
+        if key not in self._layers:
+            if purpose == "drawing":
+                number = rules.get(f"gds.{name}")
+            elif purpose == "pin":
+                number = rules.get(f"gds.{name}.pin")
+            elif purpose == "text":
+                number = rules.get(f"text.{name}.pin")
+            else:
+                raise ValueError(f"unknown purpose {purpose}")
+            self._layers[key] = self.layout.layer(*number)
+        return self._layers[key]
+
+    def box_on(self, number, x1, y1, x2, y2):
+        """Draw a box on a layer given by GDS number."""
+        index = self.layout.layer(*number)
+        self.top.shapes(index).insert(db.DBox(x1, y1, x2, y2))
+
+    def box(self, name, x1, y1, x2, y2):
+        """Draw a box on a kit layer, in um."""
+        if x2 - x1 < -1e-9 or y2 - y1 < -1e-9:
+            raise ValueError(f"{self.name}: inverted box on {name}")
+        box = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+        self.top.shapes(self.layer(name)).insert(box)
+        return box
+
+    # Wires
+    def wire(self, name, points, width):
+        """Draw a Manhattan path of boxes through points."""
+        half = width / 2
+        for (xa, ya), (xb, yb) in zip(points, points[1:]):
+            if abs(xa - xb) > 1e-9 and abs(ya - yb) > 1e-9:
+                raise ValueError(f"{self.name}: diagonal wire on {name}")
+            self.box(name, min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)
+
+    def vias(self, via, x1, y1, x2, y2):
+        """Fill a box with cuts of one via layer, leaving its enclosures."""
+        size = rules.get(f"{via}.width")
+        space = max(rules.get(f"{via}.space"), ARRAY_SPACE if via.startswith("Via") else 0)
+        enclosure = max(rules.get(f"{via}.below"), rules.get(f"{via}.above"))
+        xs = _cuts(x1, x2, size, space, enclosure)
+        ys = _cuts(y1, y2, size, space, enclosure)
+        if not xs or not ys:
+            raise ValueError(f"{self.name}: no {via} fits in ({x1}, {y1}; {x2}, {y2})")
+        index = self.layer(via)
+        for x in xs:
+            for y in ys:
+                self.top.shapes(index).insert(db.DBox(x, y, x + size, y + size))
+
+    def stack(self, bottom, top, x1, y1, x2, y2):
+        """Join two metals through every layer between them in one box."""
+        low, high = METALS.index(bottom), METALS.index(top)
+        if low > high:
+            low, high = high, low
+        for level in range(low, high + 1):
+            self.box(METALS[level], x1, y1, x2, y2)
+        for level in range(low, high):
+            self.vias(VIAS[level], x1, y1, x2, y2)
+
+    def cut(self, via, x, y):
+        """Draw one square cut centred at (x, y)."""
+        half = rules.get(f"{via}.width") / 2
+        self.box(via, x - half, y - half, x + half, y + half)
+
+    def drop(self, x, y, high="Metal3"):
+        """Join Metal1 at (x, y) up to a horizontal track of high, one cut a level."""
+        top = METALS.index(high)
+        for level in range(top + 1):
+            metal = METALS[level]
+            if metal in ("Metal3", "Metal5") and level == top:
+                self.box(metal, x - 0.25, y - 0.10, x + 0.25, y + 0.10)
+            elif metal in ("Metal1", "Metal3", "Metal5"):
+                self.box(metal, x - 0.25, y - 0.15, x + 0.25, y + 0.15)
+            else:
+                self.box(metal, x - 0.15, y - 0.25, x + 0.15, y + 0.25)
+            if level < top:
+                self.cut(VIAS[level], x, y)
+
+    # Devices
+    def place(self, device_cell, x, y, rotation=0, mirror=False):
+        """Place a PCell variant with its origin at (x, y)."""
+        trans = db.DCplxTrans(1.0, rotation, mirror, snap(x), snap(y))
+        self.top.insert(db.DCellInstArray(device_cell.cell_index(), trans))
+        return trans
+
+    def device(self, device, x, y, rotation=0, mirror=False, **parameters):
+        """Place a kit device and return its cell and transform."""
+        variant = devices.cell(self.layout, device, **parameters)
+        return variant, self.place(variant, x, y, rotation, mirror)
+
+    def npn(self, x, y, nx=1):
+        """Place an npn13G2 with its emitter centre at (x, y); return its terminal boxes."""
+        self.device("npn13G2", x, y, Nx=nx)
+        span = (nx - 1) * NPN_FINGER_PITCH
+        return {
+            "C": db.DBox(x - 0.925, y + 1.01, x + 0.925 + span, y + 1.25),
+            "B": db.DBox(x - 0.975, y - 1.26, x + 0.975 + span, y - 1.02),
+            "E": db.DBox(x - 0.925, y - 0.785, x + 0.925 + span, y + 0.77),
+        }
+
+    def resistor(self, device, x, y, w, l):
+        """Place an unbent resistor with its body's lower left at (x, y); return its heads."""
+        self.device(device, x, y, w=w, l=l)
+        return {
+            "bottom": db.DBox(x + 0.02, y - 0.43, x + w - 0.02, y - 0.13),
+            "top": db.DBox(x + 0.02, y + l + 0.13, x + w - 0.02, y + l + 0.43),
+        }
+
+    def tap(self, x, y):
+        """Place a ptap1 with its lower left at (x, y); return its Metal1."""
+        self.device("ptap1", x, y)
+        return db.DBox(x + 0.14, y + 0.09, x + 0.64, y + 0.69)
+
+    # Pins
+    def pin(self, net, name, x1, y1, x2, y2, use="SIGNAL", direction="INOUT"):
+        """Draw a pin shape and its label on a metal."""
+        box = self.box(name, x1, y1, x2, y2)
+        self.top.shapes(self.layer(name, "pin")).insert(box)
+        centre = box.center()
+        self.top.shapes(self.layer(name, "text")).insert(db.DText(net, centre.x, centre.y))
+        self.pins.append((net, name, box, use, direction))
+        return box
+
+    # Frame
+    def _frame(self):
+        """Draw the rails, the VB track and their pins."""
+        w, h = self.width, self.height
+        self.pin("VEE", template.VEE_LAYER, 0, template.VEE_RAIL[0], w, template.VEE_RAIL[1], use="GROUND")
+        self.pin("VCC", template.VCC_LAYER, 0, template.VCC_RAIL[0], w, template.VCC_RAIL[1], use="POWER")
+        self.pin("VCC", "TopMetal1", 0, template.VCC_RAIL[0], w, template.VCC_RAIL[1], use="POWER")
+        self.pin("VB", template.VB_LAYER, 0, template.VB_TRACK[0], w, template.VB_TRACK[1], use="SIGNAL")
+
+        # Join TopMetal2 and TopMetal1 of VCC in the middle of every site.
+        size = rules.get("TopVia2.width")
+        middle = (template.VCC_RAIL[0] + template.VCC_RAIL[1]) / 2
+        for site in range(self.sites):
+            x = (site + 0.5) * template.SITE_WIDTH
+            self.box("TopVia2", x - size / 2, middle - size / 2, x + size / 2, middle + size / 2)
+
+    def _rail_tap(self, x, rail):
+        """Bring a TopMetal1 rail down to Metal1 at x; return the Metal1 pad."""
+        size = rules.get("TopVia1.width")
+        y = (rail[0] + rail[1]) / 2
+        self.cut("TopVia1", x, y)
+        half = snap(size / 2 + rules.get("TopVia1.below") + 0.04)
+        self.stack("Metal1", "Metal5", x - half, y - half, x + half, y + half)
+        return db.DBox(x - half, y - half, x + half, y + half)
+
+    def vee_tap(self, x):
+        """Bring VEE down to Metal1 at x; return the Metal1 pad."""
+        return self._rail_tap(x, template.VEE_RAIL)
+
+    def vcc_tap(self, x):
+        """Bring VCC down to Metal1 at x; return the Metal1 pad."""
+        return self._rail_tap(x, template.VCC_RAIL)
+
+    # Output
+    def write(self, gds_path):
+        """Write the GDS whole, or nothing at all."""
+        os.makedirs(os.path.dirname(gds_path) or ".", exist_ok=True)
+        partial = gds_path + ".partial.gds"
+        try:
+            self.layout.write(partial)
+            os.replace(partial, gds_path)
+        finally:
+            if os.path.exists(partial):
+                os.remove(partial)
