@@ -1,0 +1,104 @@
+"""ngspice runs with the kit's models."""
+
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "cml.limits.toml"
+
+# Model sections of each process letter pair and each bipolar or passive corner
+MOS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff"}
+PASSIVE = {"typical": "typ", "wcs": "wcs", "bcs": "bcs"}
+
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|interrupted due to error|Timestep too small|Unable to open", re.M)
+
+
+class SimulationError(Exception):
+    """An ngspice run that failed or printed no figure."""
+
+
+def corners(path=LIMITS):
+    """Return the specification's corners by name."""
+    with open(path, "rb") as handle:
+        table = tomllib.load(handle)
+    return {corner["name"]: corner for corner in table.get("corner", [])}
+
+
+def header(corner, vdd=None, temp=None):
+    """Return the model lines, temperature and vdd of a corner."""
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    process = corner.get("process", "tt")
+    if process not in MOS:
+        raise SimulationError(f"unknown process {process!r}")
+    lines = [f"* {corner['name']}"]
+    lines.append(f".lib {models}/cornerMOSlv.lib {MOS[process]}")
+    lines.append(f".lib {models}/cornerMOShv.lib {MOS[process]}")
+    for key, library, prefix in (("res", "cornerRES.lib", "res"), ("cap", "cornerCAP.lib", "cap"), ("hbt", "cornerHBT.lib", "hbt")):
+        value = corner.get(key, "typical")
+        if value not in PASSIVE:
+            raise SimulationError(f"unknown {key} corner {value!r}")
+        lines.append(f".lib {models}/{library} {prefix}_{PASSIVE[value]}")
+    lines.append(f".lib {models}/cornerDIO.lib dio_{'tt' if process == 'tt' else process}")
+    lines.append(f".temp {corner['temp'] if temp is None else temp}")
+    lines.append(f".param vdd={corner['vdd'] if vdd is None else vdd}")
+    return "\n".join(lines) + "\n"
+
+
+def _startup(folder):
+    """Write the start-up file that loads the kit's compiled models, one thread a run."""
+    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {path}" for path in sorted(osdi.glob("*.osdi"))]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def figures(text):
+    """Return the figures an ngspice log prints as name = number; fail on errors."""
+    if ERROR.search(text):
+        line = ERROR.search(text).group(0)
+        raise SimulationError(f"ngspice failed: {line.strip()}")
+    found = {}
+    for line in text.splitlines():
+        match = VALUE.match(line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def run(deck, folder):
+    """Run one deck in its own folder and return its printed figures."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    _startup(folder)
+    path = folder / "run.sp"
+    path.write_text(deck)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2")
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, env=environment, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited {result.returncode} in {folder}")
+    found = figures(log)
+    if not found:
+        raise SimulationError(f"ngspice printed no figure in {folder}")
+    return found
+
+
+def compose(bench, corner, netlists, vdd=None, temp=None):
+    """Build a runnable deck from a bench deck, a corner and cell netlists."""
+    bench = Path(bench)
+    lines = bench.read_text().splitlines()
+    if not lines:
+        raise SimulationError(f"{bench} is empty")
+    body = []
+    for line in lines[1:]:
+        words = line.split()
+        if words and words[0].lower() == ".include" and not Path(words[1]).is_absolute():
+            line = f".include {bench.resolve().parent / words[1]}"
+        body.append(line)
+    includes = [f".include {Path(netlist).resolve()}" for netlist in netlists]
+    return "\n".join([lines[0], header(corner, vdd, temp).rstrip(), *includes, *body]) + "\n"
