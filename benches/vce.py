@@ -1,0 +1,286 @@
+"""Vce bench generator."""
+
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+COMMAND = ".venv/bin/python benches/vce.py"
+DECK = ROOT / "benches" / "vce.sp"
+HBT = "npn13g2"
+GROUND = {"0", "gnd"}
+
+# Fixtures
+# Each cell with HBTs gets one block: its sources, a driver that shapes the input,
+# the cell under test and its rated load. Nets carry the cell's prefix so blocks
+# never share a net except vcc and vb. A new cell needs one entry here.
+EDGE = "15p"
+PERIOD = "100p"
+HIGH = "35p"
+
+FIXTURES = {
+    "cml_buf_1": f"""\
+* cml_buf_1: a 20 Gb/s alternating pattern at L1, shaped by a first buffer, into a fan-out of two and 10 fF
+vbuf_p vcc buf_a pulse(0 0.3 0 {EDGE} {EDGE} {HIGH} {PERIOD})
+vbuf_n vcc buf_a_n pulse(0.3 0 0 {EDGE} {EDGE} {HIGH} {PERIOD})
+xbuf_shape buf_a buf_a_n buf_d buf_d_n vcc 0 vb cml_buf_1
+xbuf_dut buf_d buf_d_n buf_y buf_y_n vcc 0 vb cml_buf_1
+xbuf_load1 buf_y buf_y_n buf_z1 buf_z1_n vcc 0 vb cml_buf_1
+xbuf_load2 buf_y buf_y_n buf_z2 buf_z2_n vcc 0 vb cml_buf_1
+cbuf_y buf_y 0 10f
+cbuf_y_n buf_y_n 0 10f
+""",
+}
+
+# Transient: six cycles after the operating point
+TRANSIENT = "tran 0.5p 600p 0 0.5p"
+
+
+class NetlistError(ValueError):
+    """A schematic line that the generator cannot read."""
+
+
+@dataclass
+class Instance:
+    name: str
+    nodes: list
+    model: str
+    params: dict
+    where: str
+
+
+@dataclass
+class Subcircuit:
+    name: str
+    ports: list
+    instances: list = field(default_factory=list)
+
+
+@dataclass
+class Device:
+    path: str
+    collector: str
+    base: str
+    emitter: str
+
+
+def logical_lines(text, source):
+    """Yield (line number, line) with continuations joined and comments dropped."""
+    pending = None
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = re.split(r"\s[$;]|^[$;]", raw, maxsplit=1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if pending is None:
+                raise NetlistError(f"{source}:{number}: continuation with no line before it")
+            pending = (pending[0], pending[1] + " " + line[1:].strip())
+            continue
+        if pending is not None:
+            yield pending
+        pending = (number, line)
+    if pending is not None:
+        yield pending
+
+
+def parse_instance(line, where):
+    """Split an X line into name, nodes, subcircuit and parameters."""
+    tokens = line.replace(" = ", "=").split()
+    positional = []
+    params = {}
+    for token in tokens[1:]:
+        if "=" in token:
+            key, _, value = token.partition("=")
+            if not key or not value:
+                raise NetlistError(f"{where}: garbled parameter {token!r} in {line!r}")
+            params[key.lower()] = value
+        elif params:
+            raise NetlistError(f"{where}: node {token!r} after a parameter in {line!r}")
+        else:
+            positional.append(token)
+    if len(positional) < 2:
+        raise NetlistError(f"{where}: instance with no nodes or no subcircuit: {line!r}")
+    model = positional[-1]
+    nodes = positional[:-1]
+    if model.lower() == HBT and len(nodes) != 4:
+        raise NetlistError(f"{where}: npn13G2 needs C B E SUB, found {len(nodes)} nodes: {line!r}")
+    return Instance(tokens[0], nodes, model, params, where)
+
+
+def parse_netlist(text, source="<text>"):
+    """Return the subcircuits of a netlist and the instances outside them."""
+    subcircuits = {}
+    top = []
+    current = None
+    for number, line in logical_lines(text, source):
+        where = f"{source}:{number}"
+        word = line.split()[0].lower()
+        if word == ".subckt":
+            if current is not None:
+                raise NetlistError(f"{where}: .subckt inside {current.name}")
+            tokens = line.split()
+            if len(tokens) < 2:
+                raise NetlistError(f"{where}: .subckt with no name")
+            ports = [token for token in tokens[2:] if "=" not in token and token.lower() != "params:"]
+            current = Subcircuit(tokens[1], ports)
+        elif word == ".ends":
+            if current is None:
+                raise NetlistError(f"{where}: .ends with no .subckt")
+            subcircuits[current.name.lower()] = current
+            current = None
+        elif word.startswith("x"):
+            instance = parse_instance(line, where)
+            (top if current is None else current.instances).append(instance)
+        elif current is not None and word.startswith("q"):
+            raise NetlistError(f"{where}: bare Q device; cells use the npn13G2 subcircuit: {line!r}")
+    if current is not None:
+        raise NetlistError(f"{source}: .subckt {current.name} has no .ends")
+    return subcircuits, top
+
+
+def read_cells(folder=ROOT / "cells"):
+    """Return every subcircuit of every cells/*/*.spice."""
+    subcircuits = {}
+    for path in sorted(Path(folder).glob("*/*.spice")):
+        found, _ = parse_netlist(path.read_text(), str(path.relative_to(folder.parent)))
+        subcircuits.update(found)
+    return subcircuits
+
+
+def has_hbt(subcircuits, name):
+    """Tell whether a subcircuit holds an npn13G2 at any depth."""
+    for instance in subcircuits[name].instances:
+        model = instance.model.lower()
+        if model == HBT or (model in subcircuits and has_hbt(subcircuits, model)):
+            return True
+    return False
+
+
+def nested(subcircuits, name):
+    """Return the names of every subcircuit below one."""
+    below = set()
+    for instance in subcircuits[name].instances:
+        model = instance.model.lower()
+        if model in subcircuits:
+            below |= {model} | nested(subcircuits, model)
+    return below
+
+
+def collect(subcircuits, instances, prefix="", nets=None):
+    """Return every npn13G2 below the instances, with its nets as seen from the top."""
+    nets = nets or {}
+
+    def outer(net):
+        net = net.lower()
+        if net in GROUND:
+            return "0"
+        if net in nets:
+            return nets[net]
+        return prefix + net
+
+    devices = []
+    for instance in instances:
+        model = instance.model.lower()
+        path = prefix + instance.name.lower()
+        if model == HBT:
+            collector, base, emitter, _ = (outer(net) for net in instance.nodes)
+            devices.append(Device(path, collector, base, emitter))
+        elif model in subcircuits:
+            inner = subcircuits[model]
+            if len(inner.ports) != len(instance.nodes):
+                raise NetlistError(
+                    f"{instance.where}: {instance.name} gives {len(instance.nodes)} nodes "
+                    f"to {inner.name}, which has {len(inner.ports)} ports")
+            mapping = {port.lower(): outer(net) for port, net in zip(inner.ports, instance.nodes)}
+            devices += collect(subcircuits, inner.instances, path + ".", mapping)
+    return devices
+
+
+def voltage(net):
+    """Return the control-language vector of a net."""
+    return "0" if net == "0" else f"v({net})"
+
+
+def measure(devices):
+    """Return the control lines that find the largest Vce and forward Vbc."""
+    lines = ["let vce_max_v = -100", "let vbc_max_v = -100",
+             "set vce_worst = none", "set vbc_worst = none"]
+    for device in devices:
+        lines += [
+            "",
+            f"* {device.path}: C {device.collector}, B {device.base}, E {device.emitter}",
+            f"let vce_now = vecmax({voltage(device.collector)} - {voltage(device.emitter)})",
+            f"let vbc_now = vecmax({voltage(device.base)} - {voltage(device.collector)})",
+            f'echo "* {device.path} vce $&vce_now vbc $&vbc_now"',
+            "if vce_now > vce_max_v",
+            "  let vce_max_v = vce_now",
+            f"  set vce_worst = {device.path}",
+            "end",
+            "if vbc_now > vbc_max_v",
+            "  let vbc_max_v = vbc_now",
+            f"  set vbc_worst = {device.path}",
+            "end",
+        ]
+    lines += [
+        "",
+        "* Figures",
+        'echo "vce_max_v = $&vce_max_v"',
+        'echo "vbc_max_v = $&vbc_max_v"',
+        'echo "* worst vce: $vce_worst"',
+        'echo "* worst vbc: $vbc_worst"',
+    ]
+    return lines
+
+
+def deck(subcircuits=None):
+    """Return the text of benches/vce.sp."""
+    subcircuits = subcircuits if subcircuits is not None else read_cells()
+
+    # Netlist
+    body = ["* Supply and one bias slice for every cell", "VCC vcc 0 {vdd}", "xbias vcc 0 vb cml_bias", ""]
+    for name in sorted(FIXTURES):
+        if name not in subcircuits:
+            raise NetlistError(f"fixture {name} names a cell with no schematic")
+        body += FIXTURES[name].splitlines() + [""]
+    _, instances = parse_netlist("\n".join(body), "fixtures")
+    for instance in instances:
+        if instance.model.lower() not in subcircuits and instance.model.lower() != HBT:
+            raise NetlistError(f"{instance.where}: {instance.name} names no cell: {instance.model}")
+    devices = collect(subcircuits, instances)
+
+    # List the cells with HBTs that no fixture reaches
+    covered = set()
+    for instance in instances:
+        model = instance.model.lower()
+        if model in subcircuits:
+            covered |= {model} | nested(subcircuits, model)
+    uncovered = sorted(subcircuits[name].name for name in subcircuits
+                       if has_hbt(subcircuits, name) and name not in covered)
+    if not devices:
+        raise NetlistError("the fixtures hold no npn13G2")
+
+    # Header
+    head = [
+        "vce bench: highest Vce and forward Vbc of every HBT in every cell over a full-rate transient",
+        f"* Generated by `{COMMAND}` from cells/*/*.spice; edit the generator, not this file.",
+        f"* {len(devices)} npn13G2 in {len(instances)} top-level instances.",
+    ]
+    if uncovered:
+        head.append("* Cells with HBTs and no fixture, not covered: " + ", ".join(uncovered))
+    control = [".control", TRANSIENT, ""] + measure(devices) + [".endc", ".end"]
+    return "\n".join(head + [""] + body + control) + "\n"
+
+
+def main():
+    text = deck()
+    DECK.write_text(text)
+    count = text.count("let vce_now")
+    print(f"wrote {DECK.relative_to(ROOT)}: {count} npn13G2")
+    for line in text.splitlines():
+        if "not covered" in line:
+            print("warning:", line[2:], file=sys.stderr)
+
+
+if __name__ == "__main__":
+    main()

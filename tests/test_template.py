@@ -1,0 +1,104 @@
+"""Slice template numbers."""
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+from cml_slices import rules, template
+
+ROOT = Path(__file__).resolve().parents[1]
+GRID = 0.005
+
+
+def on(value, step):
+    """Tell whether a length is a whole number of steps."""
+    return abs(round(value / step) * step - value) < 1e-9
+
+
+def generator(cell):
+    """Load a cell generator module by its folder name."""
+    path = ROOT / "cells" / cell / f"{cell}.py"
+    spec = importlib.util.spec_from_file_location(cell, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_height_is_72_horizontal_pitches():
+    print("height", template.HEIGHT, "=", template.HEIGHT / template.TRACK_PITCH, "pitches")
+    assert template.HEIGHT == pytest.approx(72 * template.TRACK_PITCH)
+
+
+def test_site_is_five_metal2_pitches():
+    assert template.SITE_WIDTH == pytest.approx(5 * template.METAL2_PITCH)
+
+
+def test_tracks_on_grid_and_pitch():
+    for name, (level, (p, n)) in template.PAIRS.items():
+        print(name, level, p, n)
+        for centre in (p, n):
+            assert on(centre, GRID)
+            assert on(centre, template.TRACK_PITCH)
+        assert n - p == pytest.approx(template.TRACK_PITCH)
+    assert on(template.VB_CENTRE, template.TRACK_PITCH)
+
+
+def test_tracks_meet_metal3_rules():
+    assert template.TRACK_WIDTH >= rules.get("Metal3.width")
+    assert template.TRACK_PITCH - template.TRACK_WIDTH >= rules.get("Metal3.space")
+
+
+def test_rails_at_least_top_metal_widths_alone():
+    inside = template.RAIL_INSIDE
+    print("rail inside", inside, "TopMetal1", rules.get("TopMetal1.width"), "TopMetal2", rules.get("TopMetal2.width"))
+    assert inside >= rules.get("TopMetal1.width")
+    assert inside >= rules.get("TopMetal2.width")
+    assert template.VB_WIDTH >= rules.get("Metal5.width")
+
+
+def test_width_of_whole_sites():
+    assert template.width(1) == pytest.approx(2.40)
+    assert template.width(6) == pytest.approx(14.40)
+
+
+@pytest.mark.parametrize("sites", [0, 1.5, -2])
+def test_width_refuses_part_sites(sites):
+    with pytest.raises(ValueError):
+        template.width(sites)
+
+
+def test_track_refuses_unknown_names():
+    with pytest.raises(ValueError):
+        template.track("NOPE", "P")
+    with pytest.raises(ValueError):
+        template.track("DATA1", "Q")
+
+
+def signal_boxes(drawn):
+    """Yield every shape on Metal1 to Metal4 of a drawn slice, in um."""
+    import klayout.db as db
+
+    for metal in ("Metal1", "Metal2", "Metal3", "Metal4"):
+        region = db.Region(drawn.top.begin_shapes_rec(drawn.layer(metal)))
+        for polygon in region.each():
+            yield metal, polygon.bbox().to_dtype(drawn.layout.dbu)
+
+
+@pytest.mark.parametrize("cell", ["cml_buf_1", "cml_bias", "cml_term50"])
+def test_signal_shapes_stay_inside_the_sides(cell):
+    if not (ROOT / "cells" / cell / f"{cell}.py").exists():
+        pytest.skip(f"{cell} has no generator yet")
+    drawn = generator(cell).build()
+    worst = min(min(box.left, drawn.width - box.right) for _, box in signal_boxes(drawn))
+    print(cell, "closest Metal1 to Metal4 shape to a side", round(worst, 3))
+    assert worst >= template.SIDE_KEEPOUT - 1e-9
+
+
+def test_signal_shapes_check_catches_a_shape_on_the_side():
+    from cml_slices.drawing import Slice
+
+    drawn = Slice("probe", 1)
+    drawn.box("Metal3", template.SIDE_KEEPOUT - GRID, 10.0, 1.0, 10.2)
+    worst = min(min(box.left, drawn.width - box.right) for _, box in signal_boxes(drawn))
+    assert worst < template.SIDE_KEEPOUT

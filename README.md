@@ -1,0 +1,49 @@
+# placeable-cml-slices
+
+placeable-cml-slices is a kit of series-gated current-mode logic cells on the npn13G2 SiGe HBT of IHP SG13G2. Every cell is a full-custom slice 30.24 um high and a whole number of 2.40 um `CmlSite` sites wide, so you can abut slices by hand into stacks or place them in rows. Each cell comes with its SPICE schematic, layout generator, block LEF, Verilog model and datasheet.
+
+## Cells
+
+| Cell | Function | Ports | Width (sites) | Area (um2) |
+|---|---|---|---|---|
+| cml_fill_1, _2, _4 | rails and VB only, to keep rows continuous | VCC VEE VB | 1, 2, 4 | 72.6, 145.2, 290.3 |
+| cml_bias | VB for unit tails of 1 mA, with a beta helper and MIM decoupling | VCC VEE VB | see its datasheet | |
+| cml_term50 | 50 ohm termination of a pair to VCC | P P_N VCC VEE VB | see its datasheet | |
+| cml_buf_1 | CML buffer, L1 in, L1 out, one unit tail | A A_N Y Y_N VCC VEE VB | 6 | 435.5 |
+
+Signals are differential pairs (`A` and `A_N`). You run the library from one supply, VCC = 3.3 V (3.135 to 3.465 V), with VEE at 0 V. An L1 pair swings from VCC down by 300 mV. Each cell's datasheet, `cells/CELL/CELL.rst`, gives its figures and the run they came from.
+
+## Slice template
+
+| Item | Layer | Position (um) |
+|---|---|---|
+| VEE rail | TopMetal1 | y = 0 to 2.00 |
+| VCC rail | TopMetal2, with TopMetal1 under it | y = 28.24 to 30.24 |
+| VB | Metal5 | y = 3.70 to 4.70 |
+| CLOCK pair (L2) | Metal3 | y = 9.66 and 10.08 |
+| DATA2 pair (L2) | Metal3 | y = 11.34 and 11.76 |
+| DATA1 pair (L1) | Metal3 | y = 18.48 and 18.90 |
+| SPARE pair (L1) | Metal3 | y = 20.16 and 20.58 |
+
+A pair's P rail takes the lower track. Inputs sit near a slice's left side and outputs near its right side, on the same two tracks.
+
+## Build and test
+
+You need a machine with the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice, Magic, Netgen, KLayout and Python 3.11. Two commands do all the set-up, including the Python environment in `.venv`:
+
+| Command | What it does |
+|---|---|
+| `make` | draws every slice (`build/gds`, `build/lef`) and extracts it (`build/extracted`) |
+| `make check` | runs the project's tests, then `signoff run signoff/cml.toml` |
+
+`.ci/run` installs the system packages it uses and runs `make check` from an empty HOME.
+
+After you change a generator, run `make update-views` to copy the rebuilt LEF files over the committed ones, and commit them.
+
+## Sign-off
+
+The project needs the `signoff` command, which is installed on the build machines. The specification is `signoff/cml.limits.toml`, a locked copy; `signoff/cml.toml` configures the cells, benches and views. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on `signoff/pending` with its reason, and no release is cut while that list holds a row.
+
+## Tools inside the kit
+
+The generators read every rule value they draw with from PDKMaster (`c4m.pdk.ihpsg13g2.tech`), in `cml_slices/rules.py`. PDKMaster's SG13G2 technology has no HBT or MIM primitive, so the npn13G2, cap_cmim, rppd and ptap1 devices come from the kit's SG13_dev PCells through klayout.db. Where the kit's DRC deck asks more than PDKMaster states, `rules.py` takes the deck's value and names the rule.
