@@ -11,7 +11,7 @@ CELLS := cml_fill cml_bias cml_term50 cml_buf_1
 GENERATORS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).py)
 SOURCES := $(wildcard cml_slices/*.py)
 
-.PHONY: all cells extract benches check test signoff lock clean update-views
+.PHONY: all cells extract benches check test signoff datasheets lock clean update-views
 
 all: cells extract
 
@@ -28,7 +28,7 @@ cells: build/cells.done
 build/cells.done: $(VENV)/installed $(GENERATORS) $(SOURCES)
 	@echo "== drawing the slices"
 	@for generator in $(GENERATORS); do $(PYTHON) $$generator --gds build/gds --lef build/lef || exit 1; done
-	$(PYTHON) -m cml_slices.site build/lef/cml_site.lef
+	$(PYTHON) -m cml_slices.site build/site/cml_site.lef
 	touch $@
 
 # Generated bench decks
@@ -51,6 +51,10 @@ signoff: cells
 	@echo "== running sign-off"
 	$(SIGNOFF) run $(CONFIG)
 
+# Datasheet figure tables from the last sign-off run
+datasheets: $(VENV)/installed
+	$(PYTHON) -m cml_slices.datasheet build/signoff/cml/spec/values.csv
+
 lock:
 	$(SIGNOFF) lock
 
@@ -59,10 +63,10 @@ clean:
 
 # Copy rebuilt LEF over the committed views
 update-views: cells
+	cp build/site/cml_site.lef lib/cml_site.lef
 	@for lef in build/lef/*.lef; do \
 	  name=$$(basename $$lef .lef); \
 	  case $$name in \
-	    cml_site) cp $$lef lib/cml_site.lef ;; \
 	    cml_fill_*) cp $$lef cells/cml_fill/$$name.lef ;; \
 	    *) cp $$lef cells/$$name/$$name.lef ;; \
 	  esac; \

@@ -1,23 +1,26 @@
 bias bench: unit tail current and its change from 1 to 64 tails
 
-* Two cml_bias, one with a single unit tail and one with 64
+* Two cml_bias, one loaded by a single cml_buf_1 and one by 64
 VCC vcc 0 {vdd}
 xone vcc 0 vb1 cml_bias
 xmany vcc 0 vb64 cml_bias
 
-* A unit tail as the cells draw it: npn13G2 on VB, 500 ohm to VEE, collector two Vbe below VCC
-vref1 vcc c1 1.75
-xq1 c1 vb1 s1 0 npn13G2 Nx=1
-xr1 s1 0 0 rppd w=1u l=1.665u
-vref64 vcc c64 1.75
-xq64 c64 vb64 s64 0 npn13G2 Nx=1
-xr64 s64 0 0 rppd w=1u l=1.665u
-.include tails63.inc
+* Inputs held at the L1 levels, A high
+vhigh vcc in 0
+vlow vcc in_n 0.3
+
+* The buffer whose supply current is its tail current: its loads carry it all,
+* and its input base currents come from the ideal input sources.
+vsense1 vcc vcc1 0
+xbuf1 in in_n y1 y1_n vcc1 0 vb1 cml_buf_1
+vsense64 vcc vcc64 0
+xbuf64 in in_n y64 y64_n vcc64 0 vb64 cml_buf_1
+.include buffers63.inc
 
 .control
 op
-let one = i(vref1) * 1e6
-let many = i(vref64) * 1e6
+let one = i(vsense1) * 1e6
+let many = i(vsense64) * 1e6
 echo "tail_ua = $&one"
 let change = 100 * abs(many - one) / one
 echo "load_reg_pct = $&change"

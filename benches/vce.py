@@ -11,19 +11,20 @@ DECK = ROOT / "benches" / "vce.sp"
 HBT = "npn13g2"
 GROUND = {"0", "gnd"}
 
+# Full-rate L1 pattern: 20 Gb/s alternating, 15 ps edges
+EDGE = "15p"
+PERIOD = "100p"
+FLAT = "35p"
+
 # Fixtures
 # Each cell with HBTs gets one block: its sources, a driver that shapes the input,
 # the cell under test and its rated load. Nets carry the cell's prefix so blocks
 # never share a net except vcc and vb. A new cell needs one entry here.
-EDGE = "15p"
-PERIOD = "100p"
-HIGH = "35p"
-
 FIXTURES = {
     "cml_buf_1": f"""\
 * cml_buf_1: a 20 Gb/s alternating pattern at L1, shaped by a first buffer, into a fan-out of two and 10 fF
-vbuf_p vcc buf_a pulse(0 0.3 0 {EDGE} {EDGE} {HIGH} {PERIOD})
-vbuf_n vcc buf_a_n pulse(0.3 0 0 {EDGE} {EDGE} {HIGH} {PERIOD})
+vbuf_p vcc buf_a pulse(0 0.3 0 {EDGE} {EDGE} {FLAT} {PERIOD})
+vbuf_n vcc buf_a_n pulse(0.3 0 0 {EDGE} {EDGE} {FLAT} {PERIOD})
 xbuf_shape buf_a buf_a_n buf_d buf_d_n vcc 0 vb cml_buf_1
 xbuf_dut buf_d buf_d_n buf_y buf_y_n vcc 0 vb cml_buf_1
 xbuf_load1 buf_y buf_y_n buf_z1 buf_z1_n vcc 0 vb cml_buf_1

@@ -14,6 +14,9 @@ BOUNDARY = (189, 4)
 # Emitter pitch of a multi-emitter npn13G2, as the PCell draws it.
 NPN_FINGER_PITCH = 1.85
 
+# Metal1 head of an rppd, from the body's end, as the PCell draws it.
+RESISTOR_HEAD = (0.13, 0.43)
+
 # Cut pitch in arrays: the kit asks 0.29 um between cuts with three close neighbours.
 ARRAY_SPACE = 0.29
 
@@ -149,8 +152,9 @@ class Slice:
         """Place an npn13G2 with its emitter centre at (x, y); return its terminal boxes."""
         self.device("npn13G2", x, y, Nx=nx)
         span = (nx - 1) * NPN_FINGER_PITCH
+        collector = (1.01, 1.25) if nx == 1 else (1.02, 1.46)
         return {
-            "C": db.DBox(x - 0.925, y + 1.01, x + 0.925 + span, y + 1.25),
+            "C": db.DBox(x - 0.925, y + collector[0], x + 0.925 + span, y + collector[1]),
             "B": db.DBox(x - 0.975, y - 1.26, x + 0.975 + span, y - 1.02),
             "E": db.DBox(x - 0.925, y - 0.785, x + 0.925 + span, y + 0.77),
         }
@@ -158,9 +162,22 @@ class Slice:
     def resistor(self, device, x, y, w, l):
         """Place an unbent resistor with its body's lower left at (x, y); return its heads."""
         self.device(device, x, y, w=w, l=l)
+        near, far = RESISTOR_HEAD
         return {
-            "bottom": db.DBox(x + 0.02, y - 0.43, x + w - 0.02, y - 0.13),
-            "top": db.DBox(x + 0.02, y + l + 0.13, x + w - 0.02, y + l + 0.43),
+            "bottom": db.DBox(x + 0.02, y - far, x + w - 0.02, y - near),
+            "top": db.DBox(x + 0.02, y + l + near, x + w - 0.02, y + l + far),
+        }
+
+    def sideways_resistor(self, device, x, y, w, l, mirror=False):
+        """Place a resistor with its body across the slice, over x to x + l and y to y + w; return its heads."""
+        if mirror:
+            self.device(device, x, y, rotation=90, mirror=True, w=w, l=l)
+        else:
+            self.device(device, x + l, y, rotation=90, w=w, l=l)
+        bottom, top = y + 0.02, y + w - 0.02
+        return {
+            "left": db.DBox(x - RESISTOR_HEAD[1], bottom, x - RESISTOR_HEAD[0], top),
+            "right": db.DBox(x + l + RESISTOR_HEAD[0], bottom, x + l + RESISTOR_HEAD[1], top),
         }
 
     def tap(self, x, y):

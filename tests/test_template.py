@@ -87,8 +87,6 @@ def signal_boxes(drawn):
 
 @pytest.mark.parametrize("cell", ["cml_buf_1", "cml_bias", "cml_term50"])
 def test_signal_shapes_stay_inside_the_sides(cell):
-    if not (ROOT / "cells" / cell / f"{cell}.py").exists():
-        pytest.skip(f"{cell} has no generator yet")
     drawn = generator(cell).build()
     worst = min(min(box.left, drawn.width - box.right) for _, box in signal_boxes(drawn))
     print(cell, "closest Metal1 to Metal4 shape to a side", round(worst, 3))

@@ -1,0 +1,110 @@
+Design review findings
+======================
+
+This table follows each finding of the plan's design review, and each case of the second review of the plan, to the part of the library that answers it. "Open" names the step of the plan's order of work that will cover the finding. Figures name the run that made them.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 33 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A single-level tail (cml_buf_1) reached Vce = 2.24 V at 3.465 V and 125 C.
+     - high
+     - cml_buf_1 has the diode-connected npn13G2 QD in series with its tail collector.
+     - The ``vce_max`` and ``vbc_max`` rows, run by the ``vce`` bench on the extracted cml_buf_1 and cml_bias at 3.135 and 3.465 V, -40 and 125 C, typ and slow, in ``signoff run signoff/cml.toml``.
+   * - 2
+     - A two-level tail reached 1.47 to 1.50 V with a 0.4 V emitter drop.
+     - high
+     - Every tail's emitter resistor drops 0.5 V (rppd 1 by 1.665 um at 1 mA); every follower sink has at least 1 mA.
+     - The same ``vce`` bench for the cells built so far. Two-level cells and follower sinks are open until the latch (step 2) and the level shifter (step 6).
+   * - 3
+     - An output pair on one track pair cannot be strapped to the next slice's input pair on another.
+     - high
+     - A level's inputs and outputs share two tracks (``cml_slices/template.py``); cml_buf_1 draws A and Y on DATA1.
+     - Open: LVS of cml_comparator and the strap-length test come with the stack generator (step 8).
+   * - 4
+     - A 0.48 um fill breaks TM1.a and TM2.a.
+     - high
+     - The site is 2.40 um wide and every slice a whole number of sites.
+     - DRC of cml_fill_1, cml_fill_2 and cml_fill_4 in ``signoff run signoff/cml.toml``; ``tests/test_template.py`` checks the rails against PDKMaster's minimum widths.
+   * - 5
+     - Coherent sampling puts samples on zero crossings.
+     - high
+     - Offset input frequency, each decision judged at its own sampling instant.
+     - Open: the comparator study (step 8).
+   * - 6
+     - A unit latch cannot recover from 7 mV in 19 ps.
+     - high
+     - The recovery time is a stretch row; cml_latch_4 serves the comparator.
+     - Open: the latch regeneration study (step 4).
+   * - 7
+     - CI would take about 250 CPU minutes.
+     - high
+     - The budget is in CPU minutes; every bench result is made once a CI run.
+     - Each landing's closing note gives CI's wall time and CPU minutes.
+   * - 8
+     - A halved delay hides inside 5% or 2 ps.
+     - medium
+     - The faults halve the largest-load clock-to-Q delay of cml_dff_1.
+     - Open: the ``liberty_half_delay`` and ``datasheet_half_delay`` faults (steps 2 and 4).
+   * - 9
+     - Faults rerun whole checks.
+     - medium
+     - Each fault names its item.
+     - Open: the first faults (step 2).
+   * - 10
+     - The PRBS block feeds an L1 output into an L2 input and can lock at zero.
+     - medium
+     - A second cml_ls_1 on the tap, a START pair through a cml_and2_1.
+     - Open: the block's level check (step 3).
+   * - 11
+     - Liberty delays at the differential crossing disagree with sign-off.
+     - medium
+     - Each output pin is characterised at its own thresholds.
+     - Open: the characteriser (step 2).
+   * - 12
+     - Maximum toggle rate is undefined for combinational cells.
+     - medium
+     - For those cells it is the highest clock-pattern frequency with 250 mV of swing.
+     - Open: the datasheet benches (step 4).
+   * - 13
+     - VB carries the base current of 64 tails.
+     - medium
+     - VB is 1.0 um of Metal5; cml_bias has a beta helper (QH, Nx = 2) with a standing current of about 3 mA.
+     - The ``bias_load_regulation`` row, run by the ``bias`` bench on the extracted cml_bias at typ and slow.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 20 46
+
+   * - #
+     - Case
+     - State
+     - What was run and what follows
+   * - 1
+     - START and enable of cml_prbs7 reach L2 inputs with no level shifter.
+     - not built yet
+     - The block comes in step 3. Its rule: START and enable are L1 ports, each reaches its cml_and2_1 B input through a cml_ls_1, and the level check fails on a block port with no declared level. The case stands on ``signoff/pending``.
+   * - 2
+     - Swing could fall below 250 mV at -40 C with every row met.
+     - already handled
+     - cml_bias sets the tail by a Vbe multiplier, so the tail current rises when cold: the ``bias`` bench gives the most current at -40 C. The project's own row ``swing_over_temperature`` in ``signoff/cml.toml`` runs the ``swing`` bench at -40 and 125 C as well as at both supplies.
+   * - 3
+     - The output driver saturates into an AC-coupled 50 ohm load.
+     - not built yet
+     - cml_outdrv_1 comes in step 7. Its rule: each PAD needs a DC-coupled 50 ohm to VCC, through a bias tee for a grounded instrument, stated in its port table and datasheet and used as the load of its benches. The case stands on ``signoff/pending``.
+   * - 4
+     - A follower sink with a series diode breaks the Vbc limit when cold at low supply.
+     - still open
+     - A follower at the L1 low level with a series-diode sink on the cml_bias schematic (``studies/follower_sink/run.py``, one operating point each) gave a forward Vbc of 0.459 V at typ and 0.477 V at slow, 3.135 V and -40 C. A series rppd dropping 0.87 V gave 0.401 and 0.390 V, still at the limit, with Vce 0.95 V at 3.465 V and 125 C. The rule for cml_ls_1 (step 6): its sink's series element leaves forward Vbc at most 0.35 V at 3.135 V and -40 C. The case stands on ``signoff/pending``.

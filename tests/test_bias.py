@@ -1,0 +1,74 @@
+"""Bias bench against a hand calculation."""
+
+import math
+
+import pytest
+
+from conftest import ROOT
+from cml_slices import spice
+from kit import hand_resistance, netlist_resistors
+
+BENCH = ROOT / "benches" / "bias.sp"
+BIAS = ROOT / "cells" / "cml_bias" / "cml_bias.spice"
+BUFFER = ROOT / "cells" / "cml_buf_1" / "cml_buf_1.spice"
+RUNS = ROOT / "build" / "tests" / "bias"
+
+# Vbe of one npn13G2 emitter at 1 mA and 27 C, and the helper's beta, from the plan
+VBE = 0.875
+BETA = 611
+THERMAL_VOLTAGE = 0.02569
+VDD = 3.3
+
+# Hand and bench agree within this; a factor of 2 is far outside it.
+TOLERANCE = 0.10
+
+
+def vbe(current, emitters=1):
+    """Return Vbe at a collector current, scaled from 1 mA an emitter."""
+    return VBE + THERMAL_VOLTAGE * math.log(current / (emitters * 1e-3))
+
+
+def hand_tail(emitter_scale=1.0):
+    """Return the unit tail current in A by hand: Vbe multiplier, helper, tail."""
+    bias = {name: hand_resistance(*size) for name, size in netlist_resistors(BIAS).items()}
+    emitter = emitter_scale * hand_resistance(*netlist_resistors(BUFFER)["XRE"])
+    feed, upper, lower, pull_down = bias["XRF"], bias["XRA"], bias["XRB"], bias["XRP"]
+    top, tail, helper = 2.3, 1e-3, 3e-3
+
+    # Iterate the node equations until they settle.
+    for _ in range(50):
+        fed = (VDD - top) / feed
+        multiplier = fed - vbe(1e-3) / lower - helper / BETA
+        diode = fed - helper / BETA
+        top = vbe(diode) + vbe(multiplier) * (1 + upper / lower)
+        vb = top - vbe(helper, 2)
+        helper = vb / pull_down + tail / BETA
+        tail = (vb - vbe(tail)) / emitter
+    print(f"by hand: T {top:.3f} V, VB {vb:.3f} V, helper {helper * 1e3:.2f} mA, RE {emitter:.1f} ohm")
+    return tail
+
+
+@pytest.fixture(scope="module")
+def bench():
+    deck = spice.compose(BENCH, spice.corners()["typ"], [BIAS, BUFFER])
+    figures = spice.run(deck, RUNS / "typ")
+    print("bench on the schematics at typ:", figures)
+    return figures
+
+
+def test_tail_current_by_hand(bench):
+    hand = hand_tail() * 1e6
+    print(f"tail current: hand {hand:.0f} uA, bench {bench['tail_ua']:.0f} uA")
+    assert abs(bench["tail_ua"] - hand) <= TOLERANCE * hand
+
+
+def test_hand_calculation_sees_a_halved_emitter_resistor():
+    unit = hand_tail()
+    doubled = hand_tail(emitter_scale=0.5)
+    print(f"tail by hand {unit * 1e6:.0f} uA, with half the emitter resistor {doubled * 1e6:.0f} uA")
+    assert doubled > (1 + 2 * TOLERANCE) * unit
+
+
+def test_load_regulation_is_a_small_positive_change(bench):
+    print(f"load regulation {bench['load_reg_pct']:.3f} %")
+    assert 0 < bench["load_reg_pct"] < 2

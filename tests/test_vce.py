@@ -1,0 +1,144 @@
+"""Vce bench generator."""
+
+import importlib.util
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from conftest import ROOT
+
+CASES = ROOT / "tests" / "cases"
+
+
+def load_generator():
+    """Import benches/vce.py, which is a script and not a package."""
+    spec = importlib.util.spec_from_file_location("vce", ROOT / "benches" / "vce.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+vce = load_generator()
+
+
+def read_case(*names):
+    """Return the subcircuits of some case files."""
+    subcircuits = {}
+    for name in names:
+        found, _ = vce.parse_netlist((CASES / name).read_text(), name)
+        subcircuits.update(found)
+    return subcircuits
+
+
+def devices_of(subcircuits, line):
+    """Return the HBTs below one top-level instance line."""
+    _, top = vce.parse_netlist(line, "top")
+    return [(d.path, d.collector, d.base, d.emitter) for d in vce.collect(subcircuits, top)]
+
+
+# Parser
+def test_npn13g2_line():
+    subcircuits = read_case("vce_hbt.spice")
+    found = devices_of(subcircuits, "xdut out vcc 0 vb case_tail")
+    print("devices", found)
+    assert found == [
+        ("xdut.xqd", "out", "out", "xdut.t"),
+        ("xdut.xqt", "xdut.t", "vb", "xdut.s"),
+    ]
+    assert subcircuits["case_tail"].instances[2].params == {"nx": "1"}
+
+
+def test_continuation_line():
+    subcircuits = read_case("vce_continuation.spice")
+    hbt = subcircuits["case_split"].instances[1]
+    print("continued instance", hbt)
+    assert hbt.nodes == ["Y", "A", "E", "VEE"]
+    assert hbt.params == {"nx": "2"}
+    assert subcircuits["case_split"].instances[0].params == {"w": "1u", "l": "0.9u"}
+    assert devices_of(subcircuits, "x1 in y vcc gnd case_split") == [("x1.xq1", "y", "in", "x1.e")]
+
+
+def test_cell_with_no_hbt():
+    subcircuits = read_case("vce_no_hbt.spice")
+    print("subcircuits", list(subcircuits))
+    assert not vce.has_hbt(subcircuits, "case_term")
+    assert devices_of(subcircuits, "xterm p p_n vcc 0 case_term") == []
+
+
+def test_nested_cell():
+    subcircuits = read_case("vce_hbt.spice", "vce_nested.spice")
+    found = devices_of(subcircuits, "xdut y y_n vcc 0 vb case_pair")
+    print("devices", found)
+    assert ("xdut.xb.xqt", "xdut.xb.t", "vb", "xdut.xb.s") in found
+    assert ("xdut.xa.xqd", "y", "y", "xdut.xa.t") in found
+    assert len(found) == 4
+
+
+def test_garbled_instance_fails():
+    with pytest.raises(vce.NetlistError, match="C B E SUB"):
+        read_case("vce_garbled.spice")
+
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt c A\nXQ1 A A 0 0 npn13G2 Nx=\n.ends c", "garbled parameter"),
+    (".subckt c A\nXQ1\n.ends c", "no nodes"),
+    (".subckt c A\nXQ1 A A 0 0 npn13G2 Nx=1", "no .ends"),
+    ("+ A 0\n", "continuation"),
+])
+def test_broken_netlist_fails(text, message):
+    print("expecting", message)
+    with pytest.raises(vce.NetlistError, match=message):
+        vce.parse_netlist(text, "case")
+
+
+def test_port_count_mismatch_fails():
+    subcircuits = read_case("vce_hbt.spice")
+    with pytest.raises(vce.NetlistError, match="ports"):
+        devices_of(subcircuits, "xdut out vcc 0 case_tail")
+
+
+# Measurement
+def run_measure(devices, folder):
+    """Run the generated control lines on ideal sources and return the echoed lines."""
+    deck = folder / "measure.sp"
+    deck.write_text("\n".join([
+        "vce measure case",
+        "v1 c1 0 pwl(0 1.0 1n 1.40 2n 1.0)",
+        "v2 c2 0 pwl(0 1.0 1n 1.45 2n 1.0)",
+        "v3 b1 0 pwl(0 0.8 1n 1.50 2n 0.8)",
+        "v4 b2 0 pwl(0 0.8 1n 1.50 2n 0.8)",
+        ".control",
+        "tran 10p 2n",
+        *vce.measure(devices),
+        ".endc",
+        ".end",
+    ]) + "\n")
+    result = subprocess.run(["ngspice", "-b", str(deck)], text=True, cwd=folder,
+                            capture_output=True, timeout=60, check=True)
+    return result.stdout
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_device_wins(order, tmp_path):
+    # xb has the larger Vce (1.45 V), xa the larger forward Vbc (0.10 V)
+    devices = [
+        vce.Device("xa.xq1", "c1", "b1", "0"),
+        vce.Device("xb.xq1", "c2", "b2", "0"),
+    ][::order]
+    output = run_measure(devices, tmp_path)
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", output, re.M))
+    print(figures, re.findall(r"^\* worst.*$", output, re.M))
+    assert float(figures["vce_max_v"]) == pytest.approx(1.45, abs=1e-3)
+    assert float(figures["vbc_max_v"]) == pytest.approx(0.10, abs=1e-3)
+    assert "* worst vce: xb.xq1" in output
+    assert "* worst vbc: xa.xq1" in output
+
+
+# Committed deck
+def test_committed_deck_is_current():
+    committed = (ROOT / "benches" / "vce.sp").read_text()
+    print("committed deck", len(committed.splitlines()), "lines")
+    assert committed == vce.deck(), "run .venv/bin/python benches/vce.py"
