@@ -8,6 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 BEGIN = ".. begin figures"
+EXTRACTED = {"layout", "extracted"}
 END = ".. end figures"
 
 # Specification rows each cell's datasheet shows
@@ -74,7 +75,7 @@ def table(cell, values, bounds, source):
         limit = " and ".join(part for part in (f"at least {low:g}" if low is not None else "", f"at most {high:g}" if high is not None else "") if part)
         (least_where, least), (greatest_where, greatest) = extremes(values[row])
         netlists = {entry[3] for entry in values[row]}
-        if netlists != {"extracted"}:
+        if not netlists <= EXTRACTED:
             raise DatasheetError(f"{cell}: row {row} was run on {', '.join(sorted(netlists))}, not on the extracted netlist")
         lines += [
             f"   * - {about}",

@@ -84,15 +84,7 @@ class Slice:
         self.top.shapes(self.layer(name)).insert(box)
         return box
 
-    # Wires
-    def wire(self, name, points, width):
-        """Draw a Manhattan path of boxes through points."""
-        half = width / 2
-        for (xa, ya), (xb, yb) in zip(points, points[1:]):
-            if abs(xa - xb) > 1e-9 and abs(ya - yb) > 1e-9:
-                raise ValueError(f"{self.name}: diagonal wire on {name}")
-            self.box(name, min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)
-
+    # Vias
     def vias(self, via, x1, y1, x2, y2):
         """Fill a box with cuts of one via layer, leaving its enclosures."""
         size = rules.get(f"{via}.width")

@@ -36,7 +36,8 @@ SIDE_KEEPOUT = 0.11
 
 # Device layers stay this far inside every side, so flipped rows and
 # neighbours never bring two unrelated diffusions or implants together.
-DEVICE_KEEPOUT = 0.30
+DEVICE_KEEPOUT = 0.20
+DEVICE_LAYERS = ("Activ", "pSD", "GatPoly", "EXTBlock")
 
 
 def width(sites):

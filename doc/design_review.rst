@@ -107,4 +107,4 @@ Cases of the second review
    * - 4
      - A follower sink with a series diode breaks the Vbc limit when cold at low supply.
      - still open
-     - A follower at the L1 low level with a series-diode sink on the cml_bias schematic (``studies/follower_sink/run.py``, one operating point each) gave a forward Vbc of 0.459 V at typ and 0.477 V at slow, 3.135 V and -40 C. A series rppd dropping 0.87 V gave 0.401 and 0.390 V, still at the limit, with Vce 0.95 V at 3.465 V and 125 C. The rule for cml_ls_1 (step 6): its sink's series element leaves forward Vbc at most 0.35 V at 3.135 V and -40 C. The case stands on ``signoff/pending``.
+     - A follower at the L1 low level with a series-diode sink on the cml_bias schematic (``studies/follower_sink/run.py``, one operating point each) gave a forward Vbc of 0.459 V at typ and 0.477 V at slow, 3.135 V and -40 C. A series rppd dropping 0.87 V gave 0.402 and 0.391 V, still at the limit, with Vce 0.95 V at 3.465 V and 125 C. The rule for cml_ls_1 (step 6): its sink's series element leaves forward Vbc at most 0.35 V at 3.135 V and -40 C. The case stands on ``signoff/pending``.

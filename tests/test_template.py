@@ -100,3 +100,34 @@ def test_signal_shapes_check_catches_a_shape_on_the_side():
     drawn.box("Metal3", template.SIDE_KEEPOUT - GRID, 10.0, 1.0, 10.2)
     worst = min(min(box.left, drawn.width - box.right) for _, box in signal_boxes(drawn))
     assert worst < template.SIDE_KEEPOUT
+
+
+def device_margin(drawn):
+    """Return the least distance from any device layer to a side of a drawn slice."""
+    import klayout.db as db
+
+    from cml_slices import rules as kit_rules
+
+    least = float("inf")
+    for name in template.DEVICE_LAYERS:
+        index = drawn.layout.layer(*kit_rules.get(f"gds.{name}"))
+        box = db.Region(drawn.top.begin_shapes_rec(index)).bbox().to_dtype(drawn.layout.dbu)
+        if box.empty():
+            continue
+        least = min(least, box.left, box.bottom, drawn.width - box.right, drawn.height - box.top)
+    return least
+
+
+@pytest.mark.parametrize("cell", ["cml_buf_1", "cml_bias", "cml_term50"])
+def test_device_layers_stay_inside_every_side(cell):
+    margin = device_margin(generator(cell).build())
+    print(cell, "closest device layer to a side", round(margin, 3))
+    assert margin >= template.DEVICE_KEEPOUT - 1e-9
+
+
+def test_device_margin_catches_a_tie_on_the_side():
+    from cml_slices.drawing import Slice
+
+    drawn = Slice("probe", 2)
+    drawn.tap(template.DEVICE_KEEPOUT - 0.04, 10.0)
+    assert device_margin(drawn) < template.DEVICE_KEEPOUT

@@ -7,8 +7,8 @@ placeable-cml-slices is a kit of series-gated current-mode logic cells on the np
 | Cell | Function | Ports | Width (sites) | Area (um2) |
 |---|---|---|---|---|
 | cml_fill_1, _2, _4 | rails and VB only, to keep rows continuous | VCC VEE VB | 1, 2, 4 | 72.6, 145.2, 290.3 |
-| cml_bias | VB for unit tails of 1 mA, with a beta helper and MIM decoupling | VCC VEE VB | see its datasheet | |
-| cml_term50 | 50 ohm termination of a pair to VCC | P P_N VCC VEE VB | see its datasheet | |
+| cml_bias | VB for up to 64 unit tails of 1 mA, with a beta helper and MIM decoupling | VCC VEE VB | 5 | 362.9 |
+| cml_term50 | 50 ohm termination of each rail of a pair to VCC | P P_N VCC VEE VB | 3 | 217.7 |
 | cml_buf_1 | CML buffer, L1 in, L1 out, one unit tail | A A_N Y Y_N VCC VEE VB | 6 | 435.5 |
 
 Signals are differential pairs (`A` and `A_N`). You run the library from one supply, VCC = 3.3 V (3.135 to 3.465 V), with VEE at 0 V. An L1 pair swings from VCC down by 300 mV. Each cell's datasheet, `cells/CELL/CELL.rst`, gives its figures and the run they came from.
