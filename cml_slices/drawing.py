@@ -50,6 +50,7 @@ class Slice:
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(name)
         self.pins = []
+        self.directions = {}
         self._layers = {}
         self.box_on(BOUNDARY, 0, 0, self.width, self.height)
         if rails:
@@ -178,13 +179,13 @@ class Slice:
         return db.DBox(x + 0.14, y + 0.09, x + 0.64, y + 0.69)
 
     # Pins
-    def pin(self, net, name, x1, y1, x2, y2, use="SIGNAL", direction="INOUT"):
+    def pin(self, net, name, x1, y1, x2, y2, use="SIGNAL"):
         """Draw a pin shape and its label on a metal."""
         box = self.box(name, x1, y1, x2, y2)
         self.top.shapes(self.layer(name, "pin")).insert(box)
         centre = box.center()
         self.top.shapes(self.layer(name, "text")).insert(db.DText(net, centre.x, centre.y))
-        self.pins.append((net, name, box, use, direction))
+        self.pins.append((net, name, box, use))
         return box
 
     # Frame

@@ -20,7 +20,7 @@ def main(builders, argv=None):
         for name, build in builders.items():
             print(f"drawing {name}", flush=True)
             drawn = build()
-            text = lef.cell_lef(drawn, command, getattr(drawn, "directions", None))
+            text = lef.cell_lef(drawn, command)
             drawn.write(os.path.join(arguments.gds, f"{name}.gds"))
             os.makedirs(arguments.lef, exist_ok=True)
             with open(os.path.join(arguments.lef, f"{name}.lef"), "w") as handle:

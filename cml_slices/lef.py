@@ -37,9 +37,8 @@ def site_lef(command):
     return "\n".join(lines)
 
 
-def cell_lef(slice_, command, directions=None):
+def cell_lef(slice_, command):
     """Return the block LEF of a drawn slice: size, site, pins and obstructions."""
-    directions = directions or {}
     layout, top = slice_.layout, slice_.top
     dbu = layout.dbu
     lines = header(command)
@@ -56,11 +55,11 @@ def cell_lef(slice_, command, directions=None):
     # Pins, in the order they were drawn
     order = []
     shapes = {}
-    for net, layer, box, use, direction in slice_.pins:
+    for net, layer, box, use in slice_.pins:
         if net not in shapes:
             order.append(net)
             shapes[net] = []
-        shapes[net].append((layer, box, use, direction))
+        shapes[net].append((layer, box, use))
     ports = getattr(slice_, "ports", None)
     if ports:
         missing = [net for net in ports if net not in shapes] + [net for net in order if net not in ports]
@@ -70,12 +69,12 @@ def cell_lef(slice_, command, directions=None):
     pin_regions = {metal: db.Region() for metal in METALS}
     for net in order:
         use = shapes[net][0][2]
-        direction = directions.get(net, "INOUT")
+        direction = slice_.directions.get(net, "INOUT")
         lines += [f"  PIN {net}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
         if use in ("POWER", "GROUND"):
             lines.append("    SHAPE ABUTMENT ;")
         lines.append("    PORT")
-        for layer, box, _, _ in shapes[net]:
+        for layer, box, _ in shapes[net]:
             lines += [f"      LAYER {layer} ;", f"        {_rect(box)}"]
             pin_regions[layer].insert(box.to_itype(dbu))
         lines += ["    END", f"  END {net}"]

@@ -42,7 +42,7 @@ def header(corner, vdd=None, temp=None):
         if value not in PASSIVE:
             raise SimulationError(f"unknown {key} corner {value!r}")
         lines.append(f".lib {models}/{library} {prefix}_{PASSIVE[value]}")
-    lines.append(f".lib {models}/cornerDIO.lib dio_{'tt' if process == 'tt' else process}")
+    lines.append(f".lib {models}/cornerDIO.lib dio_{process}")
     lines.append(f".temp {corner['temp'] if temp is None else temp}")
     lines.append(f".param vdd={corner['vdd'] if vdd is None else vdd}")
     return "\n".join(lines) + "\n"

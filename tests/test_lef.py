@@ -31,7 +31,7 @@ def buffer_lef():
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     drawn = module.build()
-    return lef.cell_lef(drawn, "test", drawn.directions)
+    return lef.cell_lef(drawn, "test")
 
 
 def test_buffer_pins_by_hand():
