@@ -34,6 +34,7 @@ build/cells.done: $(VENV)/installed $(GENERATORS) $(SOURCES)
 # Generated bench decks
 benches: $(VENV)/installed
 	$(PYTHON) benches/vce.py
+	$(PYTHON) benches/bias_loads.py
 
 # Extracted netlists
 extract: cells

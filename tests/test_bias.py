@@ -1,8 +1,10 @@
 """Bias bench against a hand calculation."""
 
+import importlib.util
 import math
 
 import pytest
+
 
 from conftest import ROOT
 from cml_slices import spice
@@ -72,3 +74,13 @@ def test_hand_calculation_sees_a_halved_emitter_resistor():
 def test_load_regulation_is_a_small_positive_change(bench):
     print(f"load regulation {bench['load_reg_pct']:.3f} %")
     assert 0 < bench["load_reg_pct"] < 2
+
+
+def test_load_include_is_current():
+    spec = importlib.util.spec_from_file_location("bias_loads", ROOT / "benches" / "bias_loads.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    committed = (ROOT / "benches" / "buffers63.inc").read_text()
+    print("benches/buffers63.inc holds", committed.count("cml_buf_1"), "buffers")
+    assert committed == module.text()
+    assert committed.count("vb64 cml_buf_1") == 63

@@ -38,7 +38,13 @@ You need a machine with the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`)
 
 `.ci/run` installs the system packages it uses and runs `make check` from an empty HOME.
 
-After you change a generator, run `make update-views` to copy the rebuilt LEF files over the committed ones, and commit them.
+Three more targets keep the committed generated files current. Each generated file says in its first lines which command made it.
+
+| Command | When you run it |
+|---|---|
+| `make update-views` | after you change a generator: copies the rebuilt LEF files over the committed ones |
+| `make benches` | after you add a cell with HBTs or change a fixture: writes `benches/vce.sp` and `benches/buffers63.inc` |
+| `make datasheets` | after `make check`: fills each datasheet's figure table from the sign-off spec table |
 
 ## Sign-off
 
