@@ -44,7 +44,7 @@ extract: cells
 # Tests and sign-off
 check: all test signoff
 
-test: $(VENV)/installed
+test: $(VENV)/installed extract
 	@echo "== running the project's tests"
 	$(PYTHON) -m pytest -q
 
