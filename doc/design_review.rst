@@ -78,7 +78,7 @@ Findings of the first review
    * - 13
      - VB carries the base current of 64 tails.
      - medium
-     - VB is 1.0 um of Metal5; cml_bias has a beta helper (QH, Nx = 2) with a standing current of about 3 mA.
+     - VB is 1.0 um of Metal5; cml_bias has a beta helper (QH, Nx = 2) with a standing current of about 4 mA.
      - The ``bias_load_regulation`` row, run by the ``bias`` bench on the extracted cml_bias at typ and slow.
 
 Cases of the second review
