@@ -6,6 +6,8 @@ import subprocess
 import tomllib
 from pathlib import Path
 
+from .devices import kit_root
+
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "cml.limits.toml"
 
@@ -28,9 +30,14 @@ def corners(path=LIMITS):
     return {corner["name"]: corner for corner in table.get("corner", [])}
 
 
+def _ngspice(folder):
+    """Return a folder of the kit's ngspice set-up."""
+    return Path(kit_root()) / "libs.tech" / "ngspice" / folder
+
+
 def header(corner, vdd=None, temp=None):
     """Return the model lines, temperature and vdd of a corner."""
-    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    models = _ngspice("models")
     process = corner.get("process", "tt")
     if process not in MOS:
         raise SimulationError(f"unknown process {process!r}")
@@ -50,7 +57,7 @@ def header(corner, vdd=None, temp=None):
 
 def _startup(folder):
     """Write the start-up file that loads the kit's compiled models, one thread a run."""
-    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    osdi = _ngspice("osdi")
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
     lines += [f"osdi {path}" for path in sorted(osdi.glob("*.osdi"))]
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
@@ -58,9 +65,9 @@ def _startup(folder):
 
 def figures(text):
     """Return the figures an ngspice log prints as name = number; fail on errors."""
-    if ERROR.search(text):
-        line = ERROR.search(text).group(0)
-        raise SimulationError(f"ngspice failed: {line.strip()}")
+    error = ERROR.search(text)
+    if error:
+        raise SimulationError(f"ngspice failed: {error.group(0).strip()}")
     found = {}
     for line in text.splitlines():
         match = VALUE.match(line)

@@ -48,3 +48,11 @@ def test_a_run_prints_its_figures(tmp_path):
     found = spice.run(deck, tmp_path / "divider")
     print("divider:", found)
     assert found["out_v"] == pytest.approx(0.75)
+
+
+def test_header_without_pdk_root_fails(monkeypatch):
+    from cml_slices.devices import GeneratorError
+
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(GeneratorError, match="PDK_ROOT is not set"):
+        spice.header(spice.corners()["typ"])
