@@ -1,9 +1,11 @@
-bias bench: unit tail current and its change from 1 to 64 tails
+bias bench: unit tail current, its change from 1 to 64 tails, and the bias slice's supply current
 
 * Two cml_bias, one loaded by a single cml_buf_1 and one by 64
 VCC vcc 0 {vdd}
-xone vcc 0 vb1 cml_bias
-xmany vcc 0 vb64 cml_bias
+vsupply1 vcc vcc_bias1 0
+xone vcc_bias1 0 vb1 cml_bias
+vsupply64 vcc vcc_bias64 0
+xmany vcc_bias64 0 vb64 cml_bias
 
 * Inputs held at the L1 levels, A high
 vhigh vcc in 0
@@ -15,7 +17,8 @@ vsense1 vcc vcc1 0
 xbuf1 in in_n y1 y1_n vcc1 0 vb1 cml_buf_1
 vsense64 vcc vcc64 0
 xbuf64 in in_n y64 y64_n vcc64 0 vb64 cml_buf_1
-.include buffers63.inc
+xmore64 in in_n vcc vb64 tails63
+.include tails63.inc
 
 .control
 op
@@ -24,5 +27,11 @@ let many = i(vsense64) * 1e6
 echo "tail_ua = $&one"
 let change = 100 * abs(many - one) / one
 echo "load_reg_pct = $&change"
+
+* Supply current of the slice that feeds 64 tails; it carries their base currents.
+let supply = i(vsupply64) * 1e3
+let supply_one = i(vsupply1) * 1e3
+echo "* supply current with one tail $&supply_one mA"
+echo "supply_ma = $&supply"
 .endc
 .end

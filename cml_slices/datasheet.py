@@ -13,7 +13,7 @@ END = ".. end figures"
 
 # Specification rows each cell's datasheet shows
 ROWS = {
-    "cml_bias": ["tail_current", "bias_load_regulation", "vce_max", "vbc_max"],
+    "cml_bias": ["tail_current", "bias_load_regulation", "bias_supply_current", "bias_startup", "vce_max", "vbc_max"],
     "cml_term50": ["termination_resistance", "termination_return_loss"],
     "cml_buf_1": ["swing", "swing_over_temperature", "vce_max", "vbc_max"],
 }

@@ -30,24 +30,25 @@ def vbe(current, emitters=1):
     return VBE + THERMAL_VOLTAGE * math.log(current / (emitters * 1e-3))
 
 
-def hand_tail(emitter_scale=1.0):
-    """Return the unit tail current in A by hand: Vbe multiplier, helper, tail."""
+def hand_bias(emitter_scale=1.0, tails=1):
+    """Return the unit tail current and the slice's supply current in A, by hand."""
     bias = {name: hand_resistance(*size) for name, size in netlist_resistors(BIAS).items()}
     emitter = emitter_scale * hand_resistance(*netlist_resistors(BUFFER)["XRE"])
-    feed, upper, lower, pull_down = bias["XRF"], bias["XRA"], bias["XRB"], bias["XRP"]
-    top, tail, helper = 2.3, 1e-3, 3e-3
+    feed, upper, lower = bias["XRF"], bias["XRA"], bias["XRB"]
+    vb, tail, helper, amplifier = 1.4, 1e-3, 0.3e-3, 0.4e-3
 
-    # Iterate the node equations until they settle.
+    # Iterate the node equations until they settle: QM holds VB at (1 + RA / RB) Vbe.
     for _ in range(50):
-        fed = (VDD - top) / feed
-        multiplier = fed - vbe(1e-3) / lower - helper / BETA
-        diode = fed - helper / BETA
-        top = vbe(diode) + vbe(multiplier) * (1 + upper / lower)
-        vb = top - vbe(helper, 2)
-        helper = vb / pull_down + tail / BETA
+        base = vbe(amplifier)
+        vb = base * (1 + upper / lower) + upper * amplifier / BETA
         tail = (vb - vbe(tail)) / emitter
-    print(f"by hand: T {top:.3f} V, VB {vb:.3f} V, helper {helper * 1e3:.2f} mA, RE {emitter:.1f} ohm")
-    return tail
+        helper = vb / (upper + lower) + tails * tail / BETA
+        fed = (VDD - vb - vbe(helper)) / feed
+        amplifier = fed - helper / BETA
+    supply = fed + helper
+    print(f"by hand: VB {vb:.3f} V, QM {amplifier * 1e3:.3f} mA, QH {helper * 1e3:.3f} mA, "
+          f"supply {supply * 1e3:.3f} mA with {tails} tails, RE {emitter:.1f} ohm")
+    return tail, supply
 
 
 @pytest.fixture(scope="module")
@@ -59,14 +60,20 @@ def bench():
 
 
 def test_tail_current_by_hand(bench):
-    hand = hand_tail() * 1e6
+    hand = hand_bias()[0] * 1e6
     print(f"tail current: hand {hand:.0f} uA, bench {bench['tail_ua']:.0f} uA")
     assert abs(bench["tail_ua"] - hand) <= TOLERANCE * hand
 
 
+def test_supply_current_by_hand(bench):
+    hand = hand_bias(tails=64)[1] * 1e3
+    print(f"supply current with 64 tails: hand {hand:.3f} mA, bench {bench['supply_ma']:.3f} mA")
+    assert abs(bench["supply_ma"] - hand) <= TOLERANCE * hand
+
+
 def test_hand_calculation_sees_a_halved_emitter_resistor():
-    unit = hand_tail()
-    doubled = hand_tail(emitter_scale=0.5)
+    unit = hand_bias()[0]
+    doubled = hand_bias(emitter_scale=0.5)[0]
     print(f"tail by hand {unit * 1e6:.0f} uA, with half the emitter resistor {doubled * 1e6:.0f} uA")
     assert doubled > (1 + 2 * TOLERANCE) * unit
 
@@ -80,7 +87,7 @@ def test_load_include_is_current():
     spec = importlib.util.spec_from_file_location("bias_loads", ROOT / "benches" / "bias_loads.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
-    committed = (ROOT / "benches" / "buffers63.inc").read_text()
-    print("benches/buffers63.inc holds", committed.count("cml_buf_1"), "buffers")
+    committed = (ROOT / "benches" / "tails63.inc").read_text()
+    print("benches/tails63.inc holds", committed.count(" vb cml_buf_1"), "buffers")
     assert committed == module.text()
-    assert committed.count("vb64 cml_buf_1") == 63
+    assert committed.count(" vb cml_buf_1") == 63

@@ -14,18 +14,17 @@ SITES = 5
 PORTS = ["VCC", "VEE", "VB"]
 
 # Resistor sizes (w, l), as in the schematic
-FEED = (1.0, 3.8)
-COLLECTOR = (1.0, 1.0)
+FEED = (0.5, 5.0)
+COLLECTOR = (0.5, 2.0)
 UPPER_ARM = (0.5, 4.4)
 LOWER_ARM = (0.5, 6.5)
-PULL_DOWN = (2.0, 2.4)
 
 # The npn13G2 column: emitter centres, bottom to top, 7.5 um apart
 COLUMN = 3.65
-DIODE_ROW, MULTIPLIER_ROW, HELPER_ROW, HELPER_DIODE_ROW = 3.65, 11.15, 18.65, 26.15
+AMPLIFIER_ROW, SHIFT_ROW, HELPER_ROW, HELPER_DIODE_ROW = 3.65, 11.15, 18.65, 26.15
 
-# The resistor column right of the npn13G2 column
-INNER, OUTER = 9.4, 10.8
+# Resistor columns right of the npn13G2 column
+NEAR, INNER, OUTER = 7.55, 9.0, 10.7
 
 # MIM capacitor. Its Metal5 plate reaches 0.11 um from each side. The PCell
 # centres its TopMetal1 plate on a 1.26 um grid of Vmim cuts, so a length of
@@ -40,53 +39,56 @@ def build():
     s = Slice(NAME, SITES, ports=PORTS)
 
     # Devices
-    diode = s.npn(COLUMN, DIODE_ROW)
-    multiplier = s.npn(COLUMN, MULTIPLIER_ROW)
-    helper = s.npn(COLUMN, HELPER_ROW, nx=2)
-    helper_diode = s.npn(COLUMN, HELPER_DIODE_ROW, nx=2)
-    pull_down = s.resistor("rppd", 9.3, 1.43, *PULL_DOWN)
-    lower_arm = s.resistor("rppd", INNER, 5.4, *LOWER_ARM)
-    upper_arm = s.resistor("rppd", OUTER, 12.46, *UPPER_ARM)
-    collector = s.resistor("rppd", 7.55, 13.2, *COLLECTOR)
-    feed = s.resistor("rppd", INNER, 24.9, *FEED)
+    amplifier = s.npn(COLUMN, AMPLIFIER_ROW)
+    shift = s.npn(COLUMN, SHIFT_ROW)
+    helper = s.npn(COLUMN, HELPER_ROW)
+    helper_diode = s.npn(COLUMN, HELPER_DIODE_ROW)
+    lower_arm = s.resistor("rppd", OUTER, 2.2, *LOWER_ARM)
+    upper_arm = s.resistor("rppd", INNER, 4.5, *UPPER_ARM)
+    collector = s.resistor("rppd", NEAR, 6.0, *COLLECTOR)
+    feed = s.resistor("rppd", INNER, 19.5, *FEED)
     tie = s.tap(7.5, 0.6)
     capacitor, place = s.device("cmim", MIM_LEFT, MIM_BOTTOM, w=MIM_RIGHT - MIM_LEFT, l=MIM_TOP - MIM_BOTTOM)
     plate = capacitor.dbbox_per_layer(s.layer("TopMetal1")).transformed(place)
 
-    # VEE: diode emitter, pull-down and substrate tie
+    # VEE: amplifier emitter, lower arm and substrate tie
     pad = s.vee_tap(COLUMN)
-    s.box("Metal2", COLUMN - 0.15, pad.bottom, COLUMN + 0.15, diode["E"].bottom + 0.1)
-    pad = s.vee_tap(10.3)
+    s.box("Metal2", COLUMN - 0.15, pad.bottom, COLUMN + 0.15, amplifier["E"].bottom + 0.1)
+    x = OUTER + LOWER_ARM[0] / 2
+    pad = s.vee_tap(x)
+    s.box("Metal1", x - 0.15, pad.top - 0.1, x + 0.15, lower_arm["bottom"].top)
     s.box("Metal1", tie.left, tie.bottom, pad.left, tie.top)
 
-    # Node M: diode collector and base, multiplier emitter, lower arm
+    # Node BM: amplifier base between the arms
+    x = 8.45
+    base = amplifier["B"]
+    s.box("Metal1", base.right - 0.1, base.bottom, x + 0.25, base.top)
+    s.cut("Via1", x, (base.bottom + base.top) / 2)
+    top = upper_arm["top"]
+    s.box("Metal1", x - 0.25, lower_arm["top"].bottom, lower_arm["top"].right, top.top)
+    s.cut("Via1", x, (top.bottom + top.top) / 2)
+    s.box("Metal2", x - 0.15, base.bottom - 0.03, x + 0.15, top.top - 0.03)
+
+    # Node CM: amplifier collector to the collector resistor
+    x = NEAR + COLLECTOR[0] / 2
+    s.box("Metal1", amplifier["C"].right - 0.1, amplifier["C"].bottom, x + 0.15, amplifier["C"].top)
+    s.box("Metal1", x - 0.15, amplifier["C"].bottom, x + 0.15, collector["bottom"].top)
+
+    # Node CC: collector resistor to the shift diode's emitter
+    y = (shift["E"].bottom + shift["E"].top) / 2
+    s.box("Metal1", x - 0.15, collector["top"].bottom, x + 0.15, y + 0.25)
+    s.cut("Via1", x, y)
+    s.box("Metal2", shift["E"].right - 0.1, y - 0.15, x + 0.15, y + 0.15)
+
+    # Node X: shift diode, helper base and feed
     x = 1.8
-    s.box("Metal1", x - 0.15, diode["B"].bottom, diode["B"].left, diode["B"].top)
-    s.box("Metal1", x - 0.15, diode["C"].bottom, diode["C"].left, diode["C"].top)
-    s.box("Metal1", x - 0.15, diode["B"].bottom, x + 0.15, diode["C"].top)
-    s.box("Metal1", diode["C"].right - 0.1, diode["C"].bottom, lower_arm["bottom"].right, lower_arm["bottom"].top)
-    y = (diode["C"].bottom + diode["C"].top) / 2
-    s.cut("Via1", COLUMN, y)
-    s.box("Metal2", COLUMN - 0.15, diode["C"].bottom - 0.01, COLUMN + 0.15, multiplier["E"].bottom + 0.1)
-
-    # Node BM: multiplier base between the arms
-    x = 8.65
-    s.box("Metal1", multiplier["B"].right - 0.1, multiplier["B"].bottom, x + 0.15, multiplier["B"].top)
-    s.box("Metal1", x - 0.15, multiplier["B"].bottom, x + 0.15, lower_arm["top"].top)
-    s.box("Metal1", x - 0.15, lower_arm["top"].bottom, upper_arm["bottom"].right, lower_arm["top"].top)
-
-    # Node CM: multiplier collector to the collector resistor
-    x = 8.05
-    s.box("Metal1", multiplier["C"].right - 0.1, multiplier["C"].bottom, x + 0.15, multiplier["C"].top)
-    s.box("Metal1", x - 0.15, multiplier["C"].bottom, x + 0.15, collector["bottom"].top)
-
-    # Node T: helper base, feed, upper arm and collector resistor
-    base = helper["B"]
-    s.box("Metal1", base.right - 0.1, base.bottom, upper_arm["top"].right, base.top)
-    s.box("Metal1", upper_arm["top"].left, upper_arm["top"].bottom, upper_arm["top"].right, base.top)
-    s.box("Metal1", x - 0.15, collector["top"].bottom, x + 0.15, base.top)
+    s.box("Metal1", x - 0.15, shift["B"].bottom, shift["B"].left, shift["B"].top)
+    s.box("Metal1", x - 0.15, shift["C"].bottom, shift["C"].left, shift["C"].top)
+    s.box("Metal1", x - 0.15, helper["B"].bottom, helper["B"].left, helper["B"].top)
+    s.box("Metal1", x - 0.15, shift["B"].bottom, x + 0.15, helper["B"].top)
     x = INNER + FEED[0] / 2
-    s.box("Metal1", x - 0.15, base.bottom, x + 0.15, feed["bottom"].top)
+    s.box("Metal1", helper["B"].right - 0.1, helper["B"].bottom, x + 0.15, helper["B"].top)
+    s.box("Metal1", x - 0.15, helper["B"].bottom, x + 0.15, feed["bottom"].top)
 
     # VCC: helper diode collector and base, feed
     x = 1.8
@@ -94,20 +96,23 @@ def build():
     s.box("Metal1", x - 0.15, helper_diode["C"].bottom, helper_diode["C"].left, helper_diode["C"].top)
     pad = s.vcc_tap(x + 0.15)
     s.box("Metal1", x - 0.15, helper_diode["B"].bottom, x + 0.15, pad.top)
-    s.vcc_tap(INNER + FEED[0] / 2)
+    x = INNER + FEED[0] / 2
+    pad = s.vcc_tap(x)
+    s.box("Metal1", x - 0.15, feed["top"].bottom, x + 0.15, pad.bottom + 0.1)
 
     # Node HC: helper diode emitter to the helper collector
-    x = 5.65
+    x = 5.25
     y = (helper["C"].bottom + helper["C"].top) / 2
+    s.box("Metal1", helper["C"].right - 0.1, helper["C"].bottom, x + 0.25, helper["C"].top)
     s.cut("Via1", x, y)
-    s.box("Metal2", x - 0.15, y - 0.15, x + 0.15, helper_diode["E"].bottom + 0.1)
+    s.box("Metal2", x - 0.15, y - 0.15, x + 0.15, helper_diode["E"].bottom + 0.5)
+    s.box("Metal2", helper_diode["E"].right - 0.1, helper_diode["E"].bottom, x + 0.15, helper_diode["E"].bottom + 0.5)
 
-    # VB: helper emitter and pull-down up to the capacitor's Metal5 plate
-    # Use via arrays, because the helper's whole emitter current passes here.
+    # VB: helper emitter and upper arm up to the capacitor's Metal5 plate
     s.box("Metal2", 0.4, 16.4, helper["E"].left + 0.1, helper["E"].bottom + 0.5)
     s.stack("Metal2", "Metal5", 0.4, 16.4, 1.2, 17.2)
-    head = pull_down["top"]
-    s.stack("Metal1", "Metal5", head.left, head.bottom, head.right, head.top)
+    head = upper_arm["bottom"]
+    s.stack("Metal1", "Metal5", head.left - 0.07, head.top - 0.6, head.right + 0.07, head.top)
 
     # Capacitor top plate to the VEE rail; its Metal5 plate overlaps the VB track.
     # Draw the strap as wide as the top plate: a narrower one leaves a notch
