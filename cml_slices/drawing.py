@@ -141,16 +141,24 @@ class Slice:
         variant = devices.cell(self.layout, device, **parameters)
         return variant, self.place(variant, x, y, rotation, mirror)
 
-    def npn(self, x, y, nx=1):
-        """Place an npn13G2 with its emitter centre at (x, y); return its terminal boxes."""
-        self.device("npn13G2", x, y, Nx=nx)
+    def npn(self, x, y, nx=1, mirror=False):
+        """Place an npn13G2 with its emitter centre at (x, y); return its terminal boxes.
+
+        A mirrored npn is flipped about the row of its emitter centre, so its collector lies below the emitter.
+        """
+        self.device("npn13G2", x, y, mirror=mirror, Nx=nx)
         span = (nx - 1) * NPN_FINGER_PITCH
         collector = (1.01, 1.25) if nx == 1 else (1.02, 1.46)
-        return {
-            "C": db.DBox(x - 0.925, y + collector[0], x + 0.925 + span, y + collector[1]),
-            "B": db.DBox(x - 0.975, y - 1.26, x + 0.975 + span, y - 1.02),
-            "E": db.DBox(x - 0.925, y - 0.785, x + 0.925 + span, y + 0.77),
+        terminals = {
+            "C": (x - 0.925, collector[0], x + 0.925 + span, collector[1]),
+            "B": (x - 0.975, -1.26, x + 0.975 + span, -1.02),
+            "E": (x - 0.925, -0.785, x + 0.925 + span, 0.77),
         }
+
+        # Flip the heights about the emitter centre
+        if mirror:
+            terminals = {name: (x1, -y2, x2, -y1) for name, (x1, y1, x2, y2) in terminals.items()}
+        return {name: db.DBox(x1, y + y1, x2, y + y2) for name, (x1, y1, x2, y2) in terminals.items()}
 
     def resistor(self, device, x, y, w, l):
         """Place an unbent resistor with its body's lower left at (x, y); return its heads."""

@@ -82,3 +82,26 @@ def test_check_catches_a_short_enclosure():
     drawn.cut("Via1", 2.4, 14.2)
     with pytest.raises(AssertionError):
         check_stack(drawn, "Metal1", "Metal2", wide_enough=False)
+
+
+def drawn_shapes(drawn, name):
+    """Return the bounding boxes of the separate shapes of a layer, in um."""
+    region = db.Region(drawn.top.begin_shapes_rec(drawn.layer(name)))
+    return [polygon.bbox().to_dtype(drawn.layout.dbu) for polygon in region.merged().each()]
+
+
+@pytest.mark.parametrize("nx", [1, 2])
+@pytest.mark.parametrize("mirror", [False, True])
+def test_npn_terminals_lie_on_the_pcell_metal(nx, mirror):
+    drawn = Slice("probe", 4, rails=False)
+    terminals = drawn.npn(4.8, 15.0, nx=nx, mirror=mirror)
+    metal1 = drawn_shapes(drawn, "Metal1")
+    metal2 = drawn_shapes(drawn, "Metal2")
+    print(f"Nx={nx} mirror={mirror}: {terminals}")
+    print(f"Metal1 {metal1}")
+    print(f"Metal2 {metal2}")
+    assert terminals["C"] in metal1
+    assert terminals["B"] in metal1
+    assert terminals["E"] in metal2
+    below = terminals["C"].center().y < terminals["E"].center().y
+    assert below == mirror
