@@ -36,12 +36,13 @@ def buffer_lef():
 
 def test_buffer_pins_by_hand():
     # By hand: 6 sites of 2.40 um; DATA1 P at 18.48 and N at 18.90, 0.20 wide;
-    # input pins 0.60 long from 0.11 inside the left side, outputs the same from the right side.
+    # input pins from 0.11 inside the left side to 0.25 past the later drop at 2.00 + 0.70,
+    # output pins from 0.25 before the earlier drop at 12.40 to 0.11 inside the right side.
     expected = {
-        "A": [("Metal3", (0.11, 18.38, 0.71, 18.58))],
-        "A_N": [("Metal3", (0.11, 18.80, 0.71, 19.00))],
-        "Y": [("Metal3", (13.69, 18.38, 14.29, 18.58))],
-        "Y_N": [("Metal3", (13.69, 18.80, 14.29, 19.00))],
+        "A": [("Metal3", (0.11, 18.38, 2.95, 18.58))],
+        "A_N": [("Metal3", (0.11, 18.80, 2.95, 19.00))],
+        "Y": [("Metal3", (12.15, 18.38, 14.29, 18.58))],
+        "Y_N": [("Metal3", (12.15, 18.80, 14.29, 19.00))],
         "VEE": [("TopMetal1", (0.0, 0.0, 14.4, 2.0))],
         "VCC": [("TopMetal2", (0.0, 28.24, 14.4, 30.24)), ("TopMetal1", (0.0, 28.24, 14.4, 30.24))],
         "VB": [("Metal5", (0.0, 3.70, 14.4, 4.70))],

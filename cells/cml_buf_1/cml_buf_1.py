@@ -6,7 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from cml_slices import template  # noqa: E402
-from cml_slices.drawing import Slice  # noqa: E402
+from cml_slices.drawing import RESISTOR_HEAD, Slice  # noqa: E402
 from cml_slices.generate import main  # noqa: E402
 
 NAME = "cml_buf_1"
@@ -17,12 +17,52 @@ PORTS = ["A", "A_N", "Y", "Y_N", "VCC", "VEE", "VB"]
 LOAD = (1.0, 0.9)
 EMITTER = (1.0, 1.665)
 
-# Columns and rows of the four npn13G2
+# Series diode and tail, side by side in the lower row
 LEFT, RIGHT = 3.6, 10.8
-LOWER, UPPER = 9.0, 16.5
+LOWER = 7.0
 
-# Internal Metal3 row for the crossing input
-CROSS = 14.2
+# Emitter resistor under the tail, its lower left corner
+EMITTER_AT = (11.7, 0.86)
+
+# The pair: Q1 below the DATA1 tracks, Q2 its mirror image above them.
+# Q2 and its wiring also move right by SHIFT, so that the two via stacks
+# of each pair, one on each track, stand clear of each other.
+PAIR = 14.6
+SHIFT = 0.7
+
+# Columns of the pair's wiring, in the lower half
+INPUT_X = LEFT - 1.6
+STRAP_X = LEFT + 0.6
+DIODE_X = LEFT + 1.6
+LOAD_X = 8.4
+VCC_X = 10.4
+OUTPUT_X = 12.4
+
+
+class Half:
+    """One half of the pair; the upper half is the lower one mirrored about the DATA1 tracks and shifted."""
+
+    def __init__(self, drawn, axis, upper):
+        self.drawn = drawn
+        self.axis = axis
+        self.upper = upper
+
+    def x(self, x):
+        """Return a lower-half column in this half."""
+        return x + SHIFT if self.upper else x
+
+    def y(self, y):
+        """Return a lower-half height in this half."""
+        return 2 * self.axis - y if self.upper else y
+
+    def box(self, name, x1, y1, x2, y2):
+        """Draw a lower-half box in this half."""
+        y1, y2 = sorted((self.y(y1), self.y(y2)))
+        return self.drawn.box(name, self.x(x1), y1, self.x(x2), y2)
+
+    def drop(self, x, y):
+        """Join Metal1 up to a DATA1 track at a lower-half point."""
+        self.drawn.drop(self.x(x), self.y(y))
 
 
 def build():
@@ -31,69 +71,77 @@ def build():
     s.directions = {"A": "INPUT", "A_N": "INPUT", "Y": "OUTPUT", "Y_N": "OUTPUT"}
     p_track = template.track("DATA1", "P")
     n_track = template.track("DATA1", "N")
+    axis = (p_track + n_track) / 2
+    left_side = template.SIDE_KEEPOUT
     right_side = s.width - template.SIDE_KEEPOUT
+    lower, upper = Half(s, axis, False), Half(s, axis, True)
 
     # Devices
-    q1 = s.npn(LEFT, UPPER)
-    q2 = s.npn(RIGHT, UPPER)
+    q1 = s.npn(LEFT, PAIR)
+    s.npn(upper.x(LEFT), upper.y(PAIR), mirror=True)
     diode = s.npn(LEFT, LOWER)
     tail = s.npn(RIGHT, LOWER)
-    r1 = s.resistor("rppd", LEFT - LOAD[0] / 2, 23.5, *LOAD)
-    r2 = s.resistor("rppd", RIGHT - LOAD[0] / 2, 23.5, *LOAD)
-    emitter = s.resistor("rppd", 11.8, 2.95, *EMITTER)
+    emitter = s.resistor("rppd", *EMITTER_AT, *EMITTER)
+
+    # Put each load's signal head on its collector row
+    load_y = q1["C"].top - LOAD[1] - RESISTOR_HEAD[1]
+    r1 = s.resistor("rppd", LOAD_X, load_y, *LOAD)
+    r2 = s.resistor("rppd", LOAD_X, upper.y(load_y + LOAD[1]), *LOAD)
     tie = s.tap(0.61, 2.3)
 
     # Substrate tie to VEE
     pad = s.vee_tap(1.0)
     s.box("Metal1", 0.85, pad.top, 1.15, tie.bottom + 0.1)
 
-    # Loads from VCC
-    for x, load in ((LEFT, r1), (RIGHT, r2)):
-        pad = s.vcc_tap(x + 1.2)
-        s.box("Metal1", x - 0.15, load["top"].bottom, x + 0.15, 29.39)
-        s.box("Metal1", x - 0.15, 29.09, x + 1.2, 29.39)
+    # Both halves of the pair, in lower-half numbers
+    base, collector, emitter_pad = q1["B"], q1["C"], q1["E"]
+    for half in (lower, upper):
+        # Input from its track down to the base
+        half.drop(INPUT_X, p_track)
+        half.box("Metal1", INPUT_X - 0.15, base.bottom, INPUT_X + 0.15, p_track)
+        half.box("Metal1", INPUT_X - 0.15, base.bottom, base.left, base.top)
 
-    # Collectors to loads: Y_N from Q1, Y from Q2
-    for x, device, load in ((LEFT, q1, r1), (RIGHT, q2, r2)):
-        s.box("Metal1", x - 0.15, device["C"].bottom, x + 0.15, load["bottom"].top)
+        # Collector along its own row to the output drop
+        half.box("Metal1", collector.right - 0.1, collector.bottom, OUTPUT_X + 0.15, collector.top)
+        half.box("Metal1", OUTPUT_X - 0.15, collector.bottom, OUTPUT_X + 0.15, n_track)
+        half.drop(OUTPUT_X, n_track)
 
-    # Outputs on DATA1 to the right side
-    s.drop(LEFT, n_track)
-    s.box("Metal3", LEFT, n_track - 0.1, right_side, n_track + 0.1)
-    s.drop(RIGHT, p_track)
-    s.box("Metal3", RIGHT, p_track - 0.1, right_side, p_track + 0.1)
-    s.pin("Y", "Metal3", right_side - 0.6, p_track - 0.1, right_side, p_track + 0.1)
-    s.pin("Y_N", "Metal3", right_side - 0.6, n_track - 0.1, right_side, n_track + 0.1)
+        # Emitter strap towards the tracks, and a stub towards the diode column.
+        # Only the lower stub meets the diode; the upper one keeps the halves alike.
+        half.box("Metal2", STRAP_X - 0.3, emitter_pad.top, STRAP_X + 0.3, axis + 0.2)
+        half.box("Metal2", emitter_pad.right - 0.1, PAIR - 0.15, DIODE_X + 0.25, PAIR + 0.15)
 
-    # Input A to the base of Q1
-    x = LEFT - 1.6
-    s.box("Metal1", x - 0.15, q1["B"].bottom, q1["B"].left, q1["B"].top)
-    s.box("Metal1", x - 0.15, q1["B"].bottom, x + 0.15, p_track)
-    s.drop(x, p_track)
-    s.box("Metal3", template.SIDE_KEEPOUT, p_track - 0.1, x, p_track + 0.1)
-    s.pin("A", "Metal3", template.SIDE_KEEPOUT, p_track - 0.1, template.SIDE_KEEPOUT + 0.6, p_track + 0.1)
+    # Join the two emitter straps between the tracks
+    s.box("Metal2", STRAP_X - 0.3, axis - 0.2, upper.x(STRAP_X) + 0.3, axis + 0.2)
 
-    # Input A_N to the base of Q2, under the Y_N output
-    jog = 1.0
-    s.pin("A_N", "Metal3", template.SIDE_KEEPOUT, n_track - 0.1, template.SIDE_KEEPOUT + 0.6, n_track + 0.1)
-    s.box("Metal3", template.SIDE_KEEPOUT, n_track - 0.1, jog + 0.25, n_track + 0.1)
-    s.cut("Via2", jog, n_track)
-    s.box("Metal2", jog - 0.15, CROSS - 0.25, jog + 0.15, n_track + 0.15)
-    s.cut("Via2", jog, CROSS)
-    x = RIGHT - 1.6
-    s.box("Metal3", jog - 0.25, CROSS - 0.15, x + 0.25, CROSS + 0.15)
-    s.drop(x, CROSS)
-    s.box("Metal1", x - 0.15, CROSS, x + 0.15, q2["B"].top)
-    s.box("Metal1", x - 0.15, q2["B"].bottom, q2["B"].left, q2["B"].top)
+    # Input pins over their whole Metal3 runs
+    inner = upper.x(INPUT_X) + 0.25
+    s.pin("A", "Metal3", left_side, p_track - 0.1, inner, p_track + 0.1)
+    s.pin("A_N", "Metal3", left_side, n_track - 0.1, inner, n_track + 0.1)
 
-    # Pair emitters to the series diode
-    s.box("Metal2", LEFT, UPPER - 0.25, RIGHT, UPPER + 0.25)
-    x = LEFT + 1.6
-    s.box("Metal1", diode["B"].right, diode["B"].bottom, x + 0.15, diode["B"].top)
-    s.box("Metal1", diode["C"].right, diode["C"].bottom, x + 0.15, diode["C"].top)
-    s.box("Metal1", x - 0.15, diode["B"].bottom, x + 0.15, UPPER + 0.15)
-    s.box("Metal1", x - 0.25, UPPER - 0.15, x + 0.25, UPPER + 0.15)
-    s.cut("Via1", x, UPPER)
+    # Output pins over their whole Metal3 runs; Y_N rises from Q1, Y falls from Q2
+    inner = OUTPUT_X - 0.25
+    s.pin("Y", "Metal3", inner, p_track - 0.1, right_side, p_track + 0.1)
+    s.pin("Y_N", "Metal3", inner, n_track - 0.1, right_side, n_track + 0.1)
+
+    # Loads on the collector rows, VCC ends away from the tracks
+    top, bottom = r1["top"], r2["bottom"]
+    s.box("Metal1", top.left, top.bottom, top.right, collector.top)
+    s.box("Metal1", bottom.left, upper.y(collector.top), bottom.right, bottom.top)
+
+    # VCC strap from the rail to both loads
+    pad = s.vcc_tap(VCC_X)
+    for head in (r1["bottom"], r2["top"]):
+        s.box("Metal1", head.right - 0.1, head.bottom, VCC_X + 0.25, head.top)
+        s.cut("Via1", VCC_X, head.center().y)
+    s.box("Metal2", VCC_X - 0.15, r1["bottom"].center().y - 0.25, VCC_X + 0.15, pad.bottom + 0.1)
+
+    # Pair emitters down to the series diode
+    s.box("Metal1", diode["B"].right - 0.1, diode["B"].bottom, DIODE_X + 0.15, diode["B"].top)
+    s.box("Metal1", diode["C"].right - 0.1, diode["C"].bottom, DIODE_X + 0.15, diode["C"].top)
+    s.box("Metal1", DIODE_X - 0.15, diode["B"].bottom, DIODE_X + 0.15, PAIR + 0.15)
+    s.box("Metal1", DIODE_X - 0.25, PAIR - 0.15, DIODE_X + 0.25, PAIR + 0.15)
+    s.cut("Via1", DIODE_X, PAIR)
 
     # Diode emitter to the tail collector
     x = RIGHT - 2.0
@@ -110,14 +158,14 @@ def build():
     s.drop(x, vb, high="Metal5")
 
     # Tail emitter to the emitter resistor
-    x = 12.2
+    x = emitter["top"].center().x
     s.box("Metal2", tail["E"].right - 0.1, LOWER - 0.75, x + 0.15, LOWER - 0.45)
     s.box("Metal2", x - 0.15, emitter["top"].bottom, x + 0.15, LOWER - 0.45)
-    s.cut("Via1", x, (emitter["top"].bottom + emitter["top"].top) / 2)
+    s.cut("Via1", x, emitter["top"].center().y)
 
-    # Emitter resistor to VEE
-    pad = s.vee_tap(x)
-    s.box("Metal1", x - 0.15, pad.top, x + 0.15, emitter["bottom"].top)
+    # Emitter resistor to VEE, beside it
+    pad = s.vee_tap(RIGHT - 0.2)
+    s.box("Metal1", pad.left, emitter["bottom"].bottom, emitter["bottom"].left + 0.1, emitter["bottom"].top)
     return s
 
 

@@ -1,0 +1,120 @@
+"""Buffer pair balance."""
+
+import importlib.util
+from collections import defaultdict
+
+import klayout.db as db
+import pytest
+
+from conftest import ROOT
+from cml_slices.drawing import Slice
+from kit import value
+
+GENERATOR = ROOT / "cells" / "cml_buf_1" / "cml_buf_1.py"
+EXTRACTED = ROOT / "build" / "extracted" / "cml_buf_1.spice"
+PAIRS = [("A", "A_N"), ("Y", "Y_N")]
+
+# Layers a signal wire may use, bottom up
+WIRING = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4"]
+
+
+def build():
+    """Draw cml_buf_1 from its generator."""
+    spec = importlib.util.spec_from_file_location("cml_buf_1", GENERATOR)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module.build()
+
+
+# Wire tracing
+def trace(drawn, net):
+    """Return the shapes of one net's wiring by layer, grown from its pins through metals and vias."""
+    shapes = {name: db.Region(drawn.top.begin_shapes_rec(drawn.layer(name))).merged() for name in WIRING}
+    found = {name: db.Region() for name in WIRING}
+    for pin_net, name, box, _ in drawn.pins:
+        if pin_net == net:
+            found[name] += shapes[name].interacting(db.Region(box.to_itype(drawn.layout.dbu)))
+
+    # Grow across neighbouring layers until nothing is added
+    count = -1
+    while count != sum(region.count() for region in found.values()):
+        count = sum(region.count() for region in found.values())
+        for level, name in enumerate(WIRING):
+            for neighbour in WIRING[max(level - 1, 0):level + 2]:
+                if neighbour != name:
+                    found[name] = (found[name] + shapes[name].interacting(found[neighbour])).merged()
+    return found
+
+
+def measure(drawn, net):
+    """Return a net's Metal3 length in um and its cuts on each via layer."""
+    found = trace(drawn, net)
+    dbu = drawn.layout.dbu
+    metal3 = sum(max(polygon.bbox().width(), polygon.bbox().height()) * dbu for polygon in found["Metal3"].each())
+    cuts = {name: found[name].count() for name in WIRING if name.startswith("Via")}
+    return round(metal3, 3), cuts
+
+
+# Extracted capacitance
+def capacitance(path):
+    """Return the total capacitance on each net of a netlist, coupling counted on both nets."""
+    total = defaultdict(float)
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words or words[0][0] not in "cC":
+            continue
+        if len(words) < 4:
+            raise ValueError(f"{path.name}: capacitor with no value: {line}")
+        farads = value(words[3])
+        total[words[1]] += farads
+        total[words[2]] += farads
+    return total
+
+
+def balanced(positive, negative):
+    """Tell whether two rails differ by at most 5 % of the larger or 0.1 fF."""
+    return abs(positive - negative) <= max(0.05 * max(positive, negative), 0.1e-15)
+
+
+# The drawn buffer
+@pytest.mark.parametrize("pair", PAIRS)
+def test_rails_have_equal_metal3_and_vias(pair):
+    drawn = build()
+    positive, negative = (measure(drawn, net) for net in pair)
+    for net, (metal3, cuts) in zip(pair, (positive, negative)):
+        print(f"{net}: Metal3 {metal3:.2f} um, cuts {cuts}")
+    assert positive[0] > 0
+    assert positive == negative
+
+
+@pytest.mark.parametrize("pair", PAIRS)
+def test_extracted_rails_are_balanced(pair):
+    assert EXTRACTED.exists(), "no build/extracted/cml_buf_1.spice; run make extract first"
+    total = capacitance(EXTRACTED)
+    positive, negative = (total[net] for net in pair)
+    print(f"{pair[0]} {positive * 1e15:.3f} fF, {pair[1]} {negative * 1e15:.3f} fF")
+    assert positive > 0 and negative > 0
+    assert balanced(positive, negative)
+
+
+# Inputs that must fail
+def test_trace_sees_an_extra_via():
+    drawn = Slice("probe", 2, ports=["P", "N"])
+    for net, x, y in (("P", 1.0, 18.48), ("N", 1.7, 18.90)):
+        drawn.pin(net, "Metal3", 0.11, y - 0.1, 2.0, y + 0.1)
+        drawn.drop(x, y)
+
+    # Give P one more Via1 below its drop
+    drawn.box("Metal2", 0.85, 17.0, 1.15, 18.48)
+    drawn.box("Metal1", 0.75, 17.05, 1.25, 17.35)
+    drawn.cut("Via1", 1.0, 17.2)
+    positive, negative = measure(drawn, "P"), measure(drawn, "N")
+    print(f"P {positive}, N {negative}")
+    assert positive[0] == negative[0]
+    assert positive[1] != negative[1]
+
+
+def test_balance_limit_by_hand():
+    print("1.00 and 1.04 fF pass; 2.00 and 2.20 fF fail")
+    assert balanced(1.00e-15, 1.04e-15)
+    assert not balanced(2.00e-15, 2.20e-15)
