@@ -1,0 +1,3 @@
+# An empty cell list
+[library]
+cells = []

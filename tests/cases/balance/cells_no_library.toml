@@ -1,0 +1,3 @@
+# No [library] table
+[[cell]]
+name = "case_relative_inside"
