@@ -11,7 +11,7 @@ CELLS := cml_fill cml_bias cml_term50 cml_buf_1
 GENERATORS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).py)
 SOURCES := $(wildcard cml_slices/*.py)
 
-.PHONY: all cells extract benches check test signoff datasheets lock clean update-views
+.PHONY: all cells extract benches check test balance signoff datasheets lock clean update-views
 
 all: cells extract
 
@@ -42,11 +42,16 @@ extract: cells
 	$(SIGNOFF) extract $(CONFIG)
 
 # Tests and sign-off
-check: all test signoff
+check: all test balance signoff
 
 test: $(VENV)/installed extract
 	@echo "== running the project's tests"
 	$(PYTHON) -m pytest -q
+
+# Pair balance of every cell
+balance: $(VENV)/installed extract
+	@echo "== checking the pair balance"
+	$(PYTHON) -m cml_slices.balance $(CONFIG)
 
 signoff: cells
 	@echo "== running sign-off"
