@@ -45,18 +45,26 @@ let final_fast1 = v(fast1_vb)
 let final_fast64 = v(fast64_vb)
 let final_slow1 = v(slow1_vb)
 let final_slow64 = v(slow64_vb)
+let supply = v(fast1_vcc)
+set supply_volts = "$&supply"
 set final = $curplot
 
-* Ramps from 0 V
-tran 10p 1.03u 0 1n
+* Ramps of 1 ns, in steps of at most 20 ps: steps of up to 1 ns stalled in QH at the slow corner.
+tran 1p 25n 0 20p
 meas tran vb_fast1 find v(fast1_vb) at=21n
 meas tran vb_fast64 find v(fast64_vb) at=21n
+set fast = $curplot
+
+* Ramps of 1 us. The 1 ns sources ramp as slowly here, and nothing reads them.
+alter @vfast1[pwl] = [ 0 0 1u $supply_volts ]
+alter @vfast64[pwl] = [ 0 0 1u $supply_volts ]
+tran 10p 1.03u 0 1n
 meas tran vb_slow1 find v(slow1_vb) at=1.02u
 meas tran vb_slow64 find v(slow64_vb) at=1.02u
 
 * Distance of each case from its final value
-let error_fast1 = 100 * abs(vb_fast1 / {$final}.final_fast1 - 1)
-let error_fast64 = 100 * abs(vb_fast64 / {$final}.final_fast64 - 1)
+let error_fast1 = 100 * abs({$fast}.vb_fast1 / {$final}.final_fast1 - 1)
+let error_fast64 = 100 * abs({$fast}.vb_fast64 / {$final}.final_fast64 - 1)
 let error_slow1 = 100 * abs(vb_slow1 / {$final}.final_slow1 - 1)
 let error_slow64 = 100 * abs(vb_slow64 / {$final}.final_slow64 - 1)
 echo "* VB off its final value: 1 ns and 1 tail $&error_fast1 %, 1 ns and 64 tails $&error_fast64 %"

@@ -10,6 +10,7 @@ from .devices import kit_root
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "cml.limits.toml"
+CONFIG = ROOT / "signoff" / "cml.toml"
 
 # Model sections of each process letter pair and each bipolar or passive corner
 MOS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff"}
@@ -28,6 +29,16 @@ def corners(path=LIMITS):
     with open(path, "rb") as handle:
         table = tomllib.load(handle)
     return {corner["name"]: corner for corner in table.get("corner", [])}
+
+
+def options(path=CONFIG):
+    """Return the simulator options of the sign-off configuration, as one .option line or none."""
+    with open(path, "rb") as handle:
+        table = tomllib.load(handle)
+    text = table.get("spice", {}).get("options", "")
+    if not isinstance(text, str):
+        raise SimulationError(f"{path}: [spice] options is not a string")
+    return f".option {text}" if text.strip() else ""
 
 
 def _ngspice(folder):
@@ -52,7 +63,8 @@ def header(corner, vdd=None, temp=None):
     lines.append(f".lib {models}/cornerDIO.lib dio_{process}")
     lines.append(f".temp {corner['temp'] if temp is None else temp}")
     lines.append(f".param vdd={corner['vdd'] if vdd is None else vdd}")
-    return "\n".join(lines) + "\n"
+    lines.append(options())
+    return "\n".join(line for line in lines if line) + "\n"
 
 
 def _startup(folder):

@@ -78,8 +78,48 @@ Findings of the first review
    * - 13
      - VB carries the base current of 64 tails.
      - medium
-     - VB is 1.0 um of Metal5; cml_bias has a beta helper (QH, Nx = 2) with a standing current of about 4 mA.
+     - VB is 1.0 um of Metal5. cml_bias holds VB in a loop: QM compares the divided VB with its Vbe and drives the beta helper QH, so the base current of 64 tails moves VB little with no large standing current.
      - The ``bias_load_regulation`` row, run by the ``bias`` bench on the extracted cml_bias at typ and slow.
+
+Findings measured on the landed slices
+--------------------------------------
+
+These came from measurements of the landed slices after extraction, not from reading the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 33 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - Every signal pin of cml_buf_1 was a 0.60 um Metal3 stub under one Metal4 track, and OpenROAD's detailed router stopped with DRT-0085 on two buffers.
+     - high
+     - cml_buf_1's pins now cover the whole Metal3 run of each rail (A and A_N 2.84 um, Y and Y_N 2.14 um).
+     - Open: the ``routed`` check of the block (step 3). No router has been run on the new pins yet.
+   * - 15
+     - cml_buf_1's rails were unequal: A_N had 1.86 fF of extracted wiring capacitance against 1.17 fF for A, and Y_N 2.41 fF against 1.97 fF.
+     - medium
+     - The pair is mirrored about the line between the DATA1 tracks, so each rail of a pair has the same Metal3 length and via count.
+     - The project's pair-balance check (``cml_slices/balance.py``), run by ``make check`` on every extracted cell, with its limit of 5 % of the larger rail or 0.1 fF; ``tests/test_buffer.py`` compares each rail's Metal3 length and via count.
+   * - 16
+     - cml_bias drew 4.98 mA from VCC at typ (16.4 mW), 4 mA of it in the VB pull-down, while 64 tails need about 0.2 mA of base current.
+     - high
+     - The pull-down is gone. VB comes from a loop around the beta helper, so QH needs no large standing current. Every simulation of the library sets ``rshunt=1e9``, because the loop's operating point could stall in gmin stepping with the kit's self-heating HBT models.
+     - The project's rows ``bias_supply_current`` (``bias`` bench, 64 tails, 3.465 V) and ``bias_startup`` (``startup`` bench), with ``tail_current`` and ``bias_load_regulation``, at typ and slow in ``signoff run signoff/cml.toml``; ``tests/test_bias.py`` compares the tail and supply currents with a hand calculation.
+   * - 17
+     - cml_fill_1, _2 and _4 drew no substrate tie, and extraction reported ``untied_substrate``.
+     - medium
+     - Each width has a ptap1 on VEE beside its rail via stack.
+     - LVS and extraction of the three widths in ``signoff run signoff/cml.toml``.
+   * - 18
+     - cml_bias's MIM blocks Metal5 over x 0.11 to 11.89 and y 2.12 to 27.14, and TopMetal1 under the top plate, so no horizontal wire on those layers crosses a bias slice.
+     - medium
+     - The README's template section lists what each slice blocks beyond the rails, and the bias datasheet says to place a bias slice at a row's end.
+     - The ``lef`` check, which holds each LEF's obstructions to the layout.
 
 Cases of the second review
 --------------------------

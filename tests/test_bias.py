@@ -34,16 +34,16 @@ def hand_bias(emitter_scale=1.0, tails=1):
     """Return the unit tail current and the slice's supply current in A, by hand."""
     bias = {name: hand_resistance(*size) for name, size in netlist_resistors(BIAS).items()}
     emitter = emitter_scale * hand_resistance(*netlist_resistors(BUFFER)["XRE"])
-    feed, upper, lower = bias["XRF"], bias["XRA"], bias["XRB"]
+    feed, upper, lower, degeneration = bias["XRF"], bias["XRA"], bias["XRB"], bias["XRM"]
     vb, tail, helper, amplifier = 1.4, 1e-3, 0.3e-3, 0.4e-3
 
-    # Iterate the node equations until they settle: QM holds VB at (1 + RA / RB) Vbe.
+    # Iterate the node equations until they settle: QM holds VB at (1 + RA / RB) (Vbe + I RM).
     for _ in range(50):
-        base = vbe(amplifier)
+        base = vbe(amplifier) + amplifier * (1 + 1 / BETA) * degeneration
         vb = base * (1 + upper / lower) + upper * amplifier / BETA
         tail = (vb - vbe(tail)) / emitter
         helper = vb / (upper + lower) + tails * tail / BETA
-        fed = (VDD - vb - vbe(helper)) / feed
+        fed = (VDD - vb - vbe(helper) - bias["XRH"] * helper / BETA) / feed
         amplifier = fed - helper / BETA
     supply = fed + helper
     print(f"by hand: VB {vb:.3f} V, QM {amplifier * 1e3:.3f} mA, QH {helper * 1e3:.3f} mA, "

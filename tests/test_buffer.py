@@ -1,14 +1,13 @@
 """Buffer pair balance."""
 
 import importlib.util
-from collections import defaultdict
 
 import klayout.db as db
 import pytest
 
 from conftest import ROOT
+from cml_slices import balance
 from cml_slices.drawing import Slice
-from kit import value
 
 GENERATOR = ROOT / "cells" / "cml_buf_1" / "cml_buf_1.py"
 EXTRACTED = ROOT / "build" / "extracted" / "cml_buf_1.spice"
@@ -55,27 +54,6 @@ def measure(drawn, net):
     return round(metal3, 3), cuts
 
 
-# Extracted capacitance
-def capacitance(path):
-    """Return the total capacitance on each net of a netlist, coupling counted on both nets."""
-    total = defaultdict(float)
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if not words or words[0][0] not in "cC":
-            continue
-        if len(words) < 4:
-            raise ValueError(f"{path.name}: capacitor with no value: {line}")
-        farads = value(words[3])
-        total[words[1]] += farads
-        total[words[2]] += farads
-    return total
-
-
-def balanced(positive, negative):
-    """Tell whether two rails differ by at most 5 % of the larger or 0.1 fF."""
-    return abs(positive - negative) <= max(0.05 * max(positive, negative), 0.1e-15)
-
-
 # The drawn buffer
 @pytest.mark.parametrize("pair", PAIRS)
 def test_rails_have_equal_metal3_and_vias(pair):
@@ -87,14 +65,13 @@ def test_rails_have_equal_metal3_and_vias(pair):
     assert positive == negative
 
 
-@pytest.mark.parametrize("pair", PAIRS)
-def test_extracted_rails_are_balanced(pair):
+def test_extracted_rails_are_balanced():
     assert EXTRACTED.exists(), "no build/extracted/cml_buf_1.spice; run make extract first"
-    total = capacitance(EXTRACTED)
-    positive, negative = (total[net] for net in pair)
-    print(f"{pair[0]} {positive * 1e15:.3f} fF, {pair[1]} {negative * 1e15:.3f} fF")
-    assert positive > 0 and negative > 0
-    assert balanced(positive, negative)
+    verdicts = balance.judge_cell("cml_buf_1", EXTRACTED.parent)
+    for pair in verdicts:
+        print(balance.report("cml_buf_1", pair))
+    assert [(pair.positive, pair.negative) for pair in verdicts] == PAIRS
+    assert all(pair.passed for pair in verdicts)
 
 
 # Inputs that must fail
@@ -112,9 +89,3 @@ def test_trace_sees_an_extra_via():
     print(f"P {positive}, N {negative}")
     assert positive[0] == negative[0]
     assert positive[1] != negative[1]
-
-
-def test_balance_limit_by_hand():
-    print("1.00 and 1.04 fF pass; 2.00 and 2.20 fF fail")
-    assert balanced(1.00e-15, 1.04e-15)
-    assert not balanced(2.00e-15, 2.20e-15)

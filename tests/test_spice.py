@@ -1,8 +1,12 @@
 """ngspice runner."""
 
+from pathlib import Path
+
 import pytest
 
 from cml_slices import spice
+
+CASES = Path(__file__).resolve().parent / "cases" / "spice"
 
 
 def test_corners_of_the_specification():
@@ -56,3 +60,23 @@ def test_header_without_pdk_root_fails(monkeypatch):
     monkeypatch.delenv("PDK_ROOT")
     with pytest.raises(GeneratorError, match="PDK_ROOT is not set"):
         spice.header(spice.corners()["typ"])
+
+
+def test_header_carries_the_configured_options():
+    text = spice.header(spice.corners()["typ"])
+    print(text)
+    assert ".option rshunt=1e9" in text.splitlines()
+
+
+def test_no_options_give_no_line():
+    assert spice.options(CASES / "no_options.toml") == ""
+
+
+def test_garbled_options_fail():
+    with pytest.raises(spice.SimulationError, match="not a string"):
+        spice.options(CASES / "garbled_options.toml")
+
+
+def test_missing_configuration_fails():
+    with pytest.raises(FileNotFoundError):
+        spice.options(CASES / "absent.toml")

@@ -16,8 +16,10 @@ PORTS = ["VCC", "VEE", "VB"]
 # Resistor sizes (w, l), as in the schematic
 FEED = (0.5, 5.0)
 COLLECTOR = (0.5, 2.0)
-UPPER_ARM = (0.5, 4.4)
+UPPER_ARM = (0.5, 3.0)
 LOWER_ARM = (0.5, 6.5)
+AMPLIFIER_EMITTER = (1.0, 0.93)
+HELPER_BASE = (1.0, 0.74)
 
 # The npn13G2 column: emitter centres, bottom to top, 7.5 um apart
 COLUMN = 3.65
@@ -44,30 +46,41 @@ def build():
     helper = s.npn(COLUMN, HELPER_ROW)
     helper_diode = s.npn(COLUMN, HELPER_DIODE_ROW)
     lower_arm = s.resistor("rppd", OUTER, 2.2, *LOWER_ARM)
-    upper_arm = s.resistor("rppd", INNER, 4.5, *UPPER_ARM)
+    upper_arm = s.resistor("rppd", INNER, 5.9, *UPPER_ARM)
     collector = s.resistor("rppd", NEAR, 6.0, *COLLECTOR)
     feed = s.resistor("rppd", INNER, 19.5, *FEED)
+    degeneration = s.sideways_resistor("rppd", 7.95, 1.95, *AMPLIFIER_EMITTER)
+    stopper = s.sideways_resistor("rppd", 7.95, 17.0, *HELPER_BASE)
     tie = s.tap(7.5, 0.6)
     capacitor, place = s.device("cmim", MIM_LEFT, MIM_BOTTOM, w=MIM_RIGHT - MIM_LEFT, l=MIM_TOP - MIM_BOTTOM)
     plate = capacitor.dbbox_per_layer(s.layer("TopMetal1")).transformed(place)
 
-    # VEE: amplifier emitter, lower arm and substrate tie
-    pad = s.vee_tap(COLUMN)
-    s.box("Metal2", COLUMN - 0.15, pad.bottom, COLUMN + 0.15, amplifier["E"].bottom + 0.1)
+    # VEE: degeneration resistor, lower arm and substrate tie
     x = OUTER + LOWER_ARM[0] / 2
     pad = s.vee_tap(x)
     s.box("Metal1", x - 0.15, pad.top - 0.1, x + 0.15, lower_arm["bottom"].top)
     s.box("Metal1", tie.left, tie.bottom, pad.left, tie.top)
+    head = degeneration["right"]
+    s.box("Metal1", head.left, tie.bottom, head.right, head.top)
+
+    # Node EM: amplifier emitter to the degeneration resistor
+    y = 2.05
+    s.box("Metal2", COLUMN - 0.15, y - 0.15, COLUMN + 0.15, amplifier["E"].bottom + 0.1)
+    s.cut("Via1", COLUMN, y)
+    s.box("Metal1", COLUMN - 0.25, y - 0.15, degeneration["left"].right, y + 0.15)
 
     # Node BM: amplifier base between the arms
-    x = 8.45
+    x, y = 5.1, (amplifier["B"].bottom + amplifier["B"].top) / 2
     base = amplifier["B"]
     s.box("Metal1", base.right - 0.1, base.bottom, x + 0.25, base.top)
-    s.cut("Via1", x, (base.bottom + base.top) / 2)
+    s.cut("Via1", x, y)
     top = upper_arm["top"]
+    middle = (top.bottom + top.top) / 2
+    s.box("Metal2", x - 0.15, y - 0.15, x + 0.15, middle + 0.15)
+    s.box("Metal2", x - 0.15, middle - 0.15, 8.6, middle + 0.15)
+    x = 8.45
     s.box("Metal1", x - 0.25, lower_arm["top"].bottom, lower_arm["top"].right, top.top)
-    s.cut("Via1", x, (top.bottom + top.top) / 2)
-    s.box("Metal2", x - 0.15, base.bottom - 0.03, x + 0.15, top.top - 0.03)
+    s.cut("Via1", x, middle)
 
     # Node CM: amplifier collector to the collector resistor
     x = NEAR + COLLECTOR[0] / 2
@@ -80,15 +93,18 @@ def build():
     s.cut("Via1", x, y)
     s.box("Metal2", shift["E"].right - 0.1, y - 0.15, x + 0.15, y + 0.15)
 
-    # Node X: shift diode, helper base and feed
+    # Node X: shift diode, feed and base stopper
     x = 1.8
     s.box("Metal1", x - 0.15, shift["B"].bottom, shift["B"].left, shift["B"].top)
     s.box("Metal1", x - 0.15, shift["C"].bottom, shift["C"].left, shift["C"].top)
-    s.box("Metal1", x - 0.15, helper["B"].bottom, helper["B"].left, helper["B"].top)
-    s.box("Metal1", x - 0.15, shift["B"].bottom, x + 0.15, helper["B"].top)
+    s.box("Metal1", x - 0.15, shift["B"].bottom, x + 0.15, shift["C"].top)
     x = INNER + FEED[0] / 2
-    s.box("Metal1", helper["B"].right - 0.1, helper["B"].bottom, x + 0.15, helper["B"].top)
-    s.box("Metal1", x - 0.15, helper["B"].bottom, x + 0.15, feed["bottom"].top)
+    s.box("Metal1", shift["C"].right - 0.1, shift["C"].bottom, x + 0.15, shift["C"].top)
+    s.box("Metal1", x - 0.15, shift["C"].bottom, x + 0.15, feed["bottom"].top)
+    s.box("Metal1", stopper["right"].left, stopper["right"].bottom, x + 0.15, stopper["right"].top)
+
+    # Node XB: base stopper to the helper base
+    s.box("Metal1", helper["B"].right - 0.1, helper["B"].bottom, stopper["left"].right, helper["B"].top)
 
     # VCC: helper diode collector and base, feed
     x = 1.8

@@ -1,0 +1,3 @@
+# Options given as a number, not a string
+[spice]
+options = 1e9

@@ -1,0 +1,3 @@
+# No simulator settings
+[library]
+cells = ["cml_buf_1"]

@@ -6,8 +6,8 @@ placeable-cml-slices is a kit of series-gated current-mode logic cells on the np
 
 | Cell | Function | Ports | Width (sites) | Area (um2) |
 |---|---|---|---|---|
-| cml_fill_1, _2, _4 | rails and VB only, to keep rows continuous | VCC VEE VB | 1, 2, 4 | 72.6, 145.2, 290.3 |
-| cml_bias | VB for up to 64 unit tails of 1 mA, with a beta helper and MIM decoupling | VCC VEE VB | 5 | 362.9 |
+| cml_fill_1, _2, _4 | rails, VB and a substrate tie, to keep rows continuous | VCC VEE VB | 1, 2, 4 | 72.6, 145.2, 290.3 |
+| cml_bias | VB for up to 64 unit tails of 1 mA, held by a loop around a beta helper, with MIM decoupling | VCC VEE VB | 5 | 362.9 |
 | cml_term50 | 50 ohm termination of each rail of a pair to VCC | P P_N VCC VEE VB | 3 | 217.7 |
 | cml_buf_1 | CML buffer, L1 in, L1 out, one unit tail | A A_N Y Y_N VCC VEE VB | 6 | 435.5 |
 
@@ -25,7 +25,19 @@ Signals are differential pairs (`A` and `A_N`). You run the library from one sup
 | DATA1 pair (L1) | Metal3 | y = 18.48 and 18.90 |
 | SPARE pair (L1) | Metal3 | y = 20.16 and 20.58 |
 
-A pair's P rail takes the lower track. Inputs sit near a slice's left side and outputs near its right side, on the same two tracks.
+A pair's P rail takes the lower track. Inputs sit near a slice's left side and outputs near its right side, on the same two tracks. Each signal pin covers the whole Metal3 run of its rail, so that you can reach each rail of a pair from its own Metal4 track.
+
+The two rails of every port pair differ in extracted wiring capacitance by at most 5 % of the larger or 0.1 fF, whichever is larger. `make check` holds every cell to that with the project's pair-balance check, `python -m cml_slices.balance`, which reads `build/extracted/CELL.spice`.
+
+Beyond the rails and the VB track, a slice blocks these upper layers. Metal1 to Metal3 carry each slice's own wiring.
+
+| Slice | Metal4 | Metal5 | TopMetal1 |
+|---|---|---|---|
+| every slice | 0.70 um via pads of its rail taps, at y = 0.65 to 1.35 and 28.89 to 29.59 | the same pads | the rails |
+| cml_buf_1 | also the VB via pad, x = 8.45 to 8.75, y = 3.95 to 4.45 | the same pads | the rails |
+| cml_bias | also the pads of its VB via stacks | the MIM bottom plate (VB), x = 0.11 to 11.89, y = 2.12 to 27.14 | the MIM top plate (VEE), x = 0.96 to 11.04, y = 2.00 to 26.60 |
+
+No horizontal Metal5 or TopMetal1 wire crosses cml_bias, so you place a bias slice at the end of a row.
 
 ## Build and test
 
@@ -34,7 +46,7 @@ You need a machine with the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`)
 | Command | What it does |
 |---|---|
 | `make` | draws every slice (`build/gds`, `build/lef`) and extracts it (`build/extracted`) |
-| `make check` | runs the project's tests, then `signoff run signoff/cml.toml` |
+| `make check` | runs the project's tests and the pair-balance check, then `signoff run signoff/cml.toml` |
 
 `.ci/run` installs the system packages it uses and runs `make check` from an empty HOME.
 
@@ -43,7 +55,7 @@ Three more targets keep the committed generated files current. Each generated fi
 | Command | When you run it |
 |---|---|
 | `make update-views` | after you change a generator: copies the rebuilt LEF files over the committed ones |
-| `make benches` | after you add a cell with HBTs or change a fixture: writes `benches/vce.sp` and `benches/buffers63.inc` |
+| `make benches` | after you add a cell with HBTs or change a fixture: writes `benches/vce.sp` and `benches/tails63.inc` |
 | `make datasheets` | after `make check`: fills each datasheet's figure table from the sign-off spec table |
 
 ## Sign-off
