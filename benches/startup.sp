@@ -3,7 +3,7 @@ startup bench: VB after VCC ramps from 0 to vdd in 1 ns and in 1 us, with 1 and 
 * is the operating point at the full supply; vb_error_pct is the largest distance from it,
 * 20 ns after the ramp ends, over the four cases.
 
-* Gear integration: the trapezoidal rule stalls in the helper diode DH during the 1 ns ramp.
+* Gear integration: with the trapezoidal rule, ngspice stalled in the beta helper during the 1 ns ramp.
 .option method=gear
 
 * 1 ns ramp, one tail
