@@ -38,6 +38,9 @@ xslow64_more slow64_in slow64_in_n slow64_vcc slow64_vb tails63
 
 .include tails63.inc
 
+* Start VB's operating point near its value: the bias loop alone can take minutes of gmin stepping.
+.nodeset v(fast1_vb)=1.45 v(fast64_vb)=1.45 v(slow1_vb)=1.45 v(slow64_vb)=1.45
+
 .control
 * Final values at the full supply
 op

@@ -6,6 +6,8 @@ swing bench: single-ended output swing of every logic cell at 10 GHz into two in
 * Supply and one bias slice for every cell
 VCC vcc 0 {vdd}
 xbias vcc 0 vb cml_bias
+* Start VB's operating point near its value: the bias loop alone can take minutes of gmin stepping.
+.nodeset v(vb)=1.45
 
 * cml_buf_1
 vbuf_p vcc buf_a pulse(0 0.3 0 15p 15p 35p 100p)

@@ -108,7 +108,7 @@ These came from measurements of the landed slices after extraction, not from rea
    * - 16
      - cml_bias drew 4.98 mA from VCC at typ (16.4 mW), 4 mA of it in the VB pull-down, while 64 tails need about 0.2 mA of base current.
      - high
-     - The pull-down is gone. VB comes from a loop around the beta helper, so QH needs no large standing current. Every simulation of the library sets ``rshunt=1e9``, because the loop's operating point could stall in gmin stepping with the kit's self-heating HBT models.
+     - The pull-down is gone. VB comes from a loop around the beta helper, so QH needs no large standing current. Every simulation of the library sets ``rshunt=1e9``, and the benches start VB at 1.45 V with a ``.nodeset``, because the loop's operating point could stall in gmin stepping with the kit's self-heating HBT models; ``plan:bias:convergence`` on ``signoff/pending`` keeps that weakness open.
      - The project's rows ``bias_supply_current`` (``bias`` bench, 64 tails, 3.465 V) and ``bias_startup`` (``startup`` bench), with ``tail_current`` and ``bias_load_regulation``, at typ and slow in ``signoff run signoff/cml.toml``; ``tests/test_bias.py`` compares the tail and supply currents with a hand calculation.
    * - 17
      - cml_fill_1, _2 and _4 drew no substrate tie, and extraction reported ``untied_substrate``.
