@@ -34,9 +34,6 @@ cbuf_y_n buf_y_n 0 10f
 """,
 }
 
-# Start VB near its value, because the bias loop alone can take minutes of gmin stepping.
-NODESET_NOTE = "* Start VB's operating point near its value: the bias loop alone can take minutes of gmin stepping."
-
 # Transient: six cycles after the operating point
 TRANSIENT = "tran 0.5p 600p 0 0.5p"
 
@@ -243,7 +240,8 @@ def deck(subcircuits=None):
 
     # Netlist
     body = ["* Supply and one bias slice for every cell", "VCC vcc 0 {vdd}", "xbias vcc 0 vb cml_bias",
-            f"{NODESET_NOTE}", ".nodeset v(vb)=1.45", ""]
+            "* Start VB's operating point near its value: the bias loop alone can take minutes of gmin stepping.",
+            ".nodeset v(vb)=1.45", ""]
     for name in sorted(FIXTURES):
         if name not in subcircuits:
             raise NetlistError(f"fixture {name} names a cell with no schematic")
