@@ -7,8 +7,6 @@ SIGNOFF ?= signoff
 CONFIG := signoff/cml.toml
 export PDK_ROOT ?= /opt/pdk
 
-CELLS := cml_fill cml_bias cml_term50 cml_buf_1
-GENERATORS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).py)
 SOURCES := $(wildcard cml_slices/*.py)
 
 .PHONY: all cells extract benches check test balance signoff datasheets lock clean update-views
@@ -19,34 +17,39 @@ all: cells extract
 $(VENV)/installed: pyproject.toml
 	@echo "== installing the Python environment in $(VENV)"
 	$(PYTHON_VERSION) -m venv $(VENV)
-	$(PYTHON) -m pip install --quiet --upgrade pip
-	$(PYTHON) -m pip install --quiet -e '.[test]'
+	$(PYTHON) -m pip install --upgrade pip
+	$(PYTHON) -m pip install -e '.[test]'
 	touch $@
 
-# Slices: GDS and LEF
-cells: build/cells.done
-build/cells.done: $(VENV)/installed $(GENERATORS) $(SOURCES)
-	@echo "== drawing the slices"
-	@for generator in $(GENERATORS); do $(PYTHON) $$generator --gds build/gds --lef build/lef || exit 1; done
-	$(PYTHON) -m cml_slices.site build/site/cml_site.lef
-	touch $@
+# Cell rules, one set for each name in [library].cells
+build/cells.mk: $(CONFIG) cml_slices/library.py
+	@mkdir -p build
+	$(PYTHON_VERSION) -m cml_slices.library make > $@.partial
+	mv $@.partial $@
+
+include build/cells.mk
+
+# Slices: GDS and LEF of every cell, and the site
+cells: $(foreach cell,$(CELLS),build/gds/$(cell).gds build/lef/$(cell).lef) build/site/cml_site.lef
+
+build/site/cml_site.lef: $(SOURCES) | $(VENV)/installed
+	$(PYTHON) -m cml_slices.site $@
+
+# Extracted netlists, redone only for a changed GDS
+extract: $(foreach cell,$(CELLS),build/extracted/$(cell).spice)
 
 # Generated bench decks
 benches: $(VENV)/installed
 	$(PYTHON) benches/vce.py
+	$(PYTHON) benches/swing.py
 	$(PYTHON) benches/bias_loads.py
-
-# Extracted netlists
-extract: cells
-	@echo "== extracting every cell"
-	$(SIGNOFF) extract $(CONFIG)
 
 # Tests and sign-off
 check: all test balance signoff
 
 test: $(VENV)/installed extract
 	@echo "== running the project's tests"
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -v
 
 # Pair balance of every cell
 balance: $(VENV)/installed extract
@@ -59,7 +62,7 @@ signoff: cells
 
 # Datasheet figure tables from the last sign-off run
 datasheets: $(VENV)/installed
-	$(PYTHON) -m cml_slices.datasheet build/signoff/cml/spec/values.csv
+	$(PYTHON) -m cml_slices.datasheet build/signoff/cml
 
 lock:
 	$(SIGNOFF) lock
@@ -68,13 +71,5 @@ clean:
 	rm -rf build
 
 # Copy rebuilt LEF over the committed views
-update-views: cells
+update-views: $(foreach cell,$(CELLS),$(cell).view) build/site/cml_site.lef
 	cp build/site/cml_site.lef lib/cml_site.lef
-	@for lef in build/lef/*.lef; do \
-	  name=$$(basename $$lef .lef); \
-	  case $$name in \
-	    cml_fill_*) cp $$lef cells/cml_fill/$$name.lef ;; \
-	    *) cp $$lef cells/$$name/$$name.lef ;; \
-	  esac; \
-	  echo "updated $$name"; \
-	done

@@ -1,7 +1,6 @@
 """Slice drawing with klayout.db."""
 
 import math
-import os
 
 import klayout.db as db
 
@@ -231,12 +230,8 @@ class Slice:
 
     # Output
     def write(self, gds_path):
-        """Write the GDS whole, or nothing at all."""
-        os.makedirs(os.path.dirname(gds_path) or ".", exist_ok=True)
-        partial = gds_path + ".partial.gds"
-        try:
-            self.layout.write(partial)
-            os.replace(partial, gds_path)
-        finally:
-            if os.path.exists(partial):
-                os.remove(partial)
+        """Write the GDS to a path, without a time stamp, so that equal slices give equal files."""
+        options = db.SaveLayoutOptions()
+        options.format = "GDS2"
+        options.gds2_write_timestamps = False
+        self.layout.write(gds_path, options)

@@ -1,9 +1,5 @@
 """Test set-up."""
 
 import os
-import sys
-from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
 os.environ.setdefault("PDK_ROOT", "/opt/pdk")

@@ -1,13 +1,10 @@
 """Bias slice."""
 
 import sys
-from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-
-from cml_slices import template  # noqa: E402
-from cml_slices.drawing import Slice  # noqa: E402
-from cml_slices.generate import main  # noqa: E402
+from cml_slices import template
+from cml_slices.drawing import Slice
+from cml_slices.generate import main
 
 NAME = "cml_bias"
 SITES = 5

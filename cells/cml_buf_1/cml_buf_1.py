@@ -1,13 +1,10 @@
 """CML buffer slice."""
 
 import sys
-from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-
-from cml_slices import template  # noqa: E402
-from cml_slices.drawing import RESISTOR_HEAD, Slice  # noqa: E402
-from cml_slices.generate import main  # noqa: E402
+from cml_slices import template
+from cml_slices.drawing import RESISTOR_HEAD, Slice
+from cml_slices.generate import main
 
 NAME = "cml_buf_1"
 SITES = 6

@@ -1,12 +1,9 @@
 """Fill slice."""
 
 import sys
-from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-
-from cml_slices.drawing import Slice  # noqa: E402
-from cml_slices.generate import main  # noqa: E402
+from cml_slices.drawing import Slice
+from cml_slices.generate import main
 
 WIDTHS = (1, 2, 4)
 

@@ -3,10 +3,9 @@
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT))
+from cml_slices import spice
 
-from cml_slices import spice  # noqa: E402
+ROOT = Path(__file__).resolve().parents[2]
 
 POINTS = (("typ", 3.135, -40), ("slow", 3.135, -40), ("typ", 3.465, 125), ("slow", 3.465, 125))
 
