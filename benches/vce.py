@@ -5,34 +5,23 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from cml_slices import library
+
 ROOT = Path(__file__).resolve().parents[1]
-COMMAND = ".venv/bin/python benches/vce.py"
+COMMAND = "make benches"
 DECK = ROOT / "benches" / "vce.sp"
 HBT = "npn13g2"
 GROUND = {"0", "gnd"}
 
-# Full-rate L1 pattern: 20 Gb/s alternating, 15 ps edges
-EDGE = "15p"
-PERIOD = "100p"
-FLAT = "35p"
-
-# Fixtures
-# Each cell with HBTs gets one block: its sources, a driver that shapes the input,
-# the cell under test and its rated load. Nets carry the cell's prefix so blocks
-# never share a net except vcc and vb. A new cell needs one entry here.
-FIXTURES = {
-    "cml_buf_1": f"""\
-* cml_buf_1: a 20 Gb/s alternating pattern at L1, shaped by a first buffer, into a fan-out of two and 10 fF
-vbuf_p vcc buf_a pulse(0 0.3 0 {EDGE} {EDGE} {FLAT} {PERIOD})
-vbuf_n vcc buf_a_n pulse(0.3 0 0 {EDGE} {EDGE} {FLAT} {PERIOD})
-xbuf_shape buf_a buf_a_n buf_d buf_d_n vcc 0 vb cml_buf_1
-xbuf_dut buf_d buf_d_n buf_y buf_y_n vcc 0 vb cml_buf_1
-xbuf_load1 buf_y buf_y_n buf_z1 buf_z1_n vcc 0 vb cml_buf_1
-xbuf_load2 buf_y buf_y_n buf_z2 buf_z2_n vcc 0 vb cml_buf_1
-cbuf_y buf_y 0 10f
-cbuf_y_n buf_y_n 0 10f
-""",
-}
+# Supply and bias shared by every fixture
+SUPPLY = [
+    "* Supply and one bias slice for every cell",
+    "VCC vcc 0 {vdd}",
+    "xbias vcc 0 vb cml_bias",
+    "* Start VB's operating point near its value: the bias loop alone can take minutes of gmin stepping.",
+    ".nodeset v(vb)=1.45",
+    "",
+]
 
 # Transient: six cycles after the operating point
 TRANSIENT = "tran 0.5p 600p 0 0.5p"
@@ -140,11 +129,11 @@ def parse_netlist(text, source="<text>"):
     return subcircuits, top
 
 
-def read_cells(folder=ROOT / "cells"):
-    """Return every subcircuit of every cells/*/*.spice."""
+def read_cells(config=library.CONFIG):
+    """Return every subcircuit of the schematics of the library's cells."""
     subcircuits = {}
-    for path in sorted(Path(folder).glob("*/*.spice")):
-        found, _ = parse_netlist(path.read_text(), str(path.relative_to(folder.parent)))
+    for cell in library.read(config):
+        found, _ = parse_netlist(cell.schematic.read_text(), library.relative(cell.schematic))
         subcircuits.update(found)
     return subcircuits
 
@@ -234,22 +223,46 @@ def measure(devices):
     return lines
 
 
-def deck(subcircuits=None):
-    """Return the text of benches/vce.sp."""
-    subcircuits = subcircuits if subcircuits is not None else read_cells()
+def fixtures(folder=library.FIXTURES, config=library.CONFIG):
+    """Return {cell: fixture text} of every cell of the library with a fixture, in the library's order.
 
-    # Netlist
-    body = ["* Supply and one bias slice for every cell", "VCC vcc 0 {vdd}", "xbias vcc 0 vb cml_bias",
-            "* Start VB's operating point near its value: the bias loop alone can take minutes of gmin stepping.",
-            ".nodeset v(vb)=1.45", ""]
-    for name in sorted(FIXTURES):
-        if name not in subcircuits:
+    A fixture is one bench block for its cell: sources, a driver, the cell under test
+    (an instance named x..._dut) and its rated load. Nets carry a prefix of the cell's
+    own, so that blocks share only vcc and vb.
+    """
+    cells = [cell.name for cell in library.read(config)]
+    found = {}
+    for path in sorted(Path(folder).glob("*.sp")):
+        if path.stem not in cells:
+            raise NetlistError(f"{path.name} is the fixture of {path.stem}, which is not in [library].cells")
+    for name in cells:
+        path = Path(folder) / f"{name}.sp"
+        if path.is_file():
+            found[name] = path.read_text()
+    return found
+
+
+def fixture_instances(blocks, subcircuits):
+    """Return the supply and the fixtures' lines, and their top-level instances; fail on one that names no cell."""
+    body = list(SUPPLY)
+    for name, text in blocks.items():
+        if name.lower() not in subcircuits:
             raise NetlistError(f"fixture {name} names a cell with no schematic")
-        body += FIXTURES[name].splitlines() + [""]
+        body += text.splitlines() + [""]
     _, instances = parse_netlist("\n".join(body), "fixtures")
     for instance in instances:
         if instance.model.lower() not in subcircuits and instance.model.lower() != HBT:
             raise NetlistError(f"{instance.where}: {instance.name} names no cell: {instance.model}")
+    return body, instances
+
+
+def deck(subcircuits=None, blocks=None):
+    """Return the text of benches/vce.sp."""
+    subcircuits = subcircuits if subcircuits is not None else read_cells()
+    blocks = blocks if blocks is not None else fixtures()
+
+    # Netlist
+    body, instances = fixture_instances(blocks, subcircuits)
     devices = collect(subcircuits, instances)
 
     # List the cells with HBTs that no fixture reaches
@@ -266,7 +279,7 @@ def deck(subcircuits=None):
     # Header
     head = [
         "vce bench: highest Vce and forward Vbc of every HBT in every cell over a full-rate transient",
-        f"* Generated by `{COMMAND}` from cells/*/*.spice; edit the generator, not this file.",
+        f"* Generated by {COMMAND} (benches/vce.py) from benches/fixtures/*.sp and the cells' schematics; edit those, not this file.",
         f"* {len(devices)} npn13G2 in {len(instances)} top-level instances.",
     ]
     if uncovered:

@@ -1,5 +1,6 @@
 """Cell list of the library."""
 
+import importlib.util
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -93,6 +94,23 @@ def read(config=CONFIG):
             verilog=_path(verilog, name, where) if verilog else None,
         ))
     return cells
+
+
+def generator(cell):
+    """Import a cell's generator, a script and not a package, and return it."""
+    if not cell.generator.is_file():
+        raise LibraryError(f"{cell.name} has no generator {relative(cell.generator)}")
+    spec = importlib.util.spec_from_file_location(cell.family, cell.generator)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    if cell.name not in getattr(module, "CELLS", {}):
+        raise LibraryError(f"{relative(cell.generator)} draws no {cell.name}; its CELLS lists what it draws")
+    return module
+
+
+def draw(cell):
+    """Draw one cell with its generator and return the slice."""
+    return generator(cell).CELLS[cell.name]()
 
 
 def relative(path):

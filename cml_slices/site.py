@@ -14,7 +14,7 @@ def main(argv=None):
         return 2
     os.makedirs(os.path.dirname(argv[0]) or ".", exist_ok=True)
     with open(argv[0], "w") as handle:
-        handle.write(lef.site_lef("make cells"))
+        handle.write(lef.site_lef("make update-views"))
     print(f"wrote {argv[0]}")
     return 0
 

@@ -1,28 +1,16 @@
 """Slice template numbers."""
 
-import importlib.util
-from pathlib import Path
-
 import pytest
 
-from cml_slices import rules, template
+from cml_slices import library, rules, template
 
-ROOT = Path(__file__).resolve().parents[1]
 GRID = 0.005
+CELLS = library.read()
 
 
 def on(value, step):
     """Tell whether a length is a whole number of steps."""
     return abs(round(value / step) * step - value) < 1e-9
-
-
-def generator(cell):
-    """Load a cell generator module by its folder name."""
-    path = ROOT / "cells" / cell / f"{cell}.py"
-    spec = importlib.util.spec_from_file_location(cell, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def test_height_is_72_horizontal_pitches():
@@ -85,11 +73,11 @@ def signal_boxes(drawn):
             yield metal, polygon.bbox().to_dtype(drawn.layout.dbu)
 
 
-@pytest.mark.parametrize("cell", ["cml_buf_1", "cml_bias", "cml_term50"])
+@pytest.mark.parametrize("cell", CELLS, ids=lambda cell: cell.name)
 def test_signal_shapes_stay_inside_the_sides(cell):
-    drawn = generator(cell).build()
+    drawn = library.draw(cell)
     worst = min(min(box.left, drawn.width - box.right) for _, box in signal_boxes(drawn))
-    print(cell, "closest Metal1 to Metal4 shape to a side", round(worst, 3))
+    print(cell.name, "closest Metal1 to Metal4 shape to a side", round(worst, 3))
     assert worst >= template.SIDE_KEEPOUT - 1e-9
 
 
@@ -118,10 +106,10 @@ def device_margin(drawn):
     return least
 
 
-@pytest.mark.parametrize("cell", ["cml_buf_1", "cml_bias", "cml_term50"])
+@pytest.mark.parametrize("cell", CELLS, ids=lambda cell: cell.name)
 def test_device_layers_stay_inside_every_side(cell):
-    margin = device_margin(generator(cell).build())
-    print(cell, "closest device layer to a side", round(margin, 3))
+    margin = device_margin(library.draw(cell))
+    print(cell.name, "closest device layer to a side", round(margin, 3))
     assert margin >= template.DEVICE_KEEPOUT - 1e-9
 
 

@@ -1,26 +1,15 @@
 """Vce bench generator."""
 
-import importlib.util
 import re
 import shutil
 import subprocess
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, load_script
 
 CASES = ROOT / "tests" / "cases"
-
-
-def load_generator():
-    """Import benches/vce.py, which is a script and not a package."""
-    spec = importlib.util.spec_from_file_location("vce", ROOT / "benches" / "vce.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-vce = load_generator()
+vce = load_script(ROOT / "benches" / "vce.py")
 
 
 def read_case(*names):
@@ -141,4 +130,4 @@ def test_largest_device_wins(order, tmp_path):
 def test_committed_deck_is_current():
     committed = (ROOT / "benches" / "vce.sp").read_text()
     print("committed deck", len(committed.splitlines()), "lines")
-    assert committed == vce.deck(), "run .venv/bin/python benches/vce.py"
+    assert committed == vce.deck(), "run make benches"

@@ -136,5 +136,8 @@ def build():
     return s
 
 
+# Cells this generator draws
+CELLS = {NAME: build}
+
 if __name__ == "__main__":
-    sys.exit(main({NAME: build}))
+    sys.exit(main(CELLS))

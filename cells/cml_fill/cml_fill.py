@@ -1,5 +1,6 @@
 """Fill slice."""
 
+import functools
 import sys
 
 from cml_slices.drawing import Slice
@@ -23,5 +24,8 @@ def build(sites):
     return s
 
 
+# Cells this generator draws, one for each width
+CELLS = {f"cml_fill_{sites}": functools.partial(build, sites) for sites in WIDTHS}
+
 if __name__ == "__main__":
-    sys.exit(main({f"cml_fill_{sites}": (lambda sites=sites: build(sites)) for sites in WIDTHS}))
+    sys.exit(main(CELLS))

@@ -1,0 +1,2 @@
+[library
+cells = ["cml_buf_1"]

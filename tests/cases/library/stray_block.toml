@@ -1,0 +1,7 @@
+[library]
+cells = ["cml_buf_1"]
+schematic = "cells/{cell}/{cell}.spice"
+lef = ["cells/{cell}/{cell}.lef"]
+
+[[cell]]
+name = "cml_nokit_1"
