@@ -29,6 +29,11 @@ def _write_all(files):
                 raise WriteError(path) from None
             written.append((partial, path))
 
+        # Refuse a target that a rename cannot replace, such as a folder, before any file moves.
+        for _, path in written:
+            if os.path.lexists(path) and not os.path.isfile(path):
+                raise WriteError(path)
+
         # Put every file in place only once all are written.
         for partial, path in written:
             try:

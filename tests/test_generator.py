@@ -83,9 +83,58 @@ def test_generator_without_pdk_root_stops_in_one_line(tmp_path):
     assert not list(tmp_path.rglob("*.gds"))
 
 
-def test_write_is_whole(tmp_path):
-    drawn = Slice("whole", 1)
-    path = tmp_path / "whole.gds"
-    drawn.write(str(path))
-    assert path.exists()
-    assert not list(tmp_path.glob("*.partial*"))
+def fill(sites):
+    """Return a builder of a plain slice of some sites."""
+    return lambda: Slice(f"plain_{sites}", sites)
+
+
+def run_main(tmp_path, gds, lef, capsys):
+    """Run the generator command line on two slices; return its status and its error."""
+    status = main({"plain_1": fill(1), "plain_2": fill(2)}, ["--gds", str(gds), "--lef", str(lef)])
+    error = capsys.readouterr().err.strip()
+    print("exit", status, "error:", error)
+    return status, error
+
+
+def test_generator_writes_every_file(tmp_path, capsys):
+    status, error = run_main(tmp_path, tmp_path / "gds", tmp_path / "lef", capsys)
+    assert (status, error) == (0, "")
+    found = sorted(path.relative_to(tmp_path).as_posix() for path in tmp_path.rglob("*.*"))
+    assert found == ["gds/plain_1.gds", "gds/plain_2.gds", "lef/plain_1.lef", "lef/plain_2.lef"]
+
+
+def test_gds_folder_that_is_a_file_writes_nothing(tmp_path, capsys):
+    blocker = tmp_path / "gds"
+    blocker.write_text("not a folder\n")
+    status, error = run_main(tmp_path, blocker, tmp_path / "lef", capsys)
+    assert status == 1
+    assert error == f"error: cannot write {blocker}/plain_1.gds"
+    assert not list(tmp_path.rglob("*.lef")) and not list(tmp_path.rglob("*.partial"))
+
+
+def test_lef_folder_that_is_a_file_leaves_no_gds(tmp_path, capsys):
+    blocker = tmp_path / "lef"
+    blocker.write_text("not a folder\n")
+    status, error = run_main(tmp_path, tmp_path / "gds", blocker, capsys)
+    assert status == 1
+    assert error == f"error: cannot write {blocker}/plain_1.lef"
+    assert not list(tmp_path.rglob("*.gds")) and not list(tmp_path.rglob("*.partial"))
+
+
+def test_output_that_is_a_folder_keeps_the_others(tmp_path, capsys):
+    (tmp_path / "lef" / "plain_2.lef").mkdir(parents=True)
+    (tmp_path / "gds").mkdir()
+    (tmp_path / "gds" / "plain_1.gds").write_text("old\n")
+    status, error = run_main(tmp_path, tmp_path / "gds", tmp_path / "lef", capsys)
+    assert status == 1
+    assert error.startswith("error: cannot write")
+    assert (tmp_path / "gds" / "plain_1.gds").read_text() == "old\n"
+    assert not list(tmp_path.rglob("*.partial"))
+
+
+def test_equal_slices_write_equal_files(tmp_path):
+    first, second = tmp_path / "first.gds", tmp_path / "second.gds"
+    Slice("same", 1).write(str(first))
+    Slice("same", 1).write(str(second))
+    print("GDS sizes", first.stat().st_size, second.stat().st_size)
+    assert first.read_bytes() == second.read_bytes()
