@@ -52,7 +52,7 @@ def hand_bias(emitter_scale=1.0, tails=1):
 
 
 @pytest.fixture(scope="module")
-def bench():
+def bench(ngspice):
     deck = spice.compose(BENCH, spice.corners()["typ"], [BIAS, BUFFER])
     figures = spice.run(deck, RUNS / "typ")
     print("bench on the schematics at typ:", figures)

@@ -41,13 +41,13 @@ def test_a_log_with_an_error_fails(line):
         spice.figures(f"tail_ua = 1000\n{line}\n")
 
 
-def test_a_run_that_prints_nothing_fails(tmp_path):
+def test_a_run_that_prints_nothing_fails(ngspice, tmp_path):
     deck = "empty bench\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n.endc\n.end\n"
     with pytest.raises(spice.SimulationError, match="no figure"):
         spice.run(deck, tmp_path / "empty")
 
 
-def test_a_run_prints_its_figures(tmp_path):
+def test_a_run_prints_its_figures(ngspice, tmp_path):
     deck = "divider bench\nV1 a 0 1\nR1 a b 1k\nR2 b 0 3k\n.control\nop\nlet out = v(b)\necho \"out_v = $&out\"\n.endc\n.end\n"
     found = spice.run(deck, tmp_path / "divider")
     print("divider:", found)

@@ -2,7 +2,6 @@
 
 import importlib.util
 import re
-import shutil
 import subprocess
 
 import pytest
@@ -100,7 +99,7 @@ def test_port_count_mismatch_fails():
 
 
 # Measurement
-def run_measure(devices, folder):
+def run_measure(devices, folder, ngspice):
     """Run the generated control lines on ideal sources and return the echoed lines."""
     deck = folder / "measure.sp"
     deck.write_text("\n".join([
@@ -115,20 +114,19 @@ def run_measure(devices, folder):
         ".endc",
         ".end",
     ]) + "\n")
-    result = subprocess.run(["ngspice", "-b", str(deck)], text=True, cwd=folder,
+    result = subprocess.run([ngspice, "-b", str(deck)], text=True, cwd=folder,
                             capture_output=True, timeout=60, check=True)
     return result.stdout
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 @pytest.mark.parametrize("order", [1, -1])
-def test_largest_device_wins(order, tmp_path):
+def test_largest_device_wins(ngspice, order, tmp_path):
     # xb has the larger Vce (1.45 V), xa the larger forward Vbc (0.10 V)
     devices = [
         vce.Device("xa.xq1", "c1", "b1", "0"),
         vce.Device("xb.xq1", "c2", "b2", "0"),
     ][::order]
-    output = run_measure(devices, tmp_path)
+    output = run_measure(devices, tmp_path, ngspice)
     figures = dict(re.findall(r"^(\w+) = (\S+)$", output, re.M))
     print(figures, re.findall(r"^\* worst.*$", output, re.M))
     assert float(figures["vce_max_v"]) == pytest.approx(1.45, abs=1e-3)
