@@ -20,6 +20,13 @@ REFERENCE = 100.0
 RESISTANCE_TOLERANCE = 0.05
 RETURN_LOSS_TOLERANCE_DB = 2.0
 
+# The extracted P and P_N each have about 2.1 fF to AC ground from their Metal3 runs;
+# less than this means the extraction lost the wiring capacitance.
+LEAST_CAPACITANCE = 0.5e-15
+
+CASES = ROOT / "tests" / "cases" / "term"
+
+
 # Netlist reading
 def resistor_sizes(path):
     """Return the w and l in um of every rppd of a netlist."""
@@ -28,6 +35,8 @@ def resistor_sizes(path):
 
 def capacitances(path, pos="P", neg="P_N"):
     """Return the capacitance from P to AC ground, from P_N to AC ground and between them."""
+    # Match node names in any case, as SPICE does
+    pos, neg = pos.upper(), neg.upper()
     to_ground = {pos: 0.0, neg: 0.0}
     between = 0.0
     for line in path.read_text().splitlines():
@@ -36,7 +45,7 @@ def capacitances(path, pos="P", neg="P_N"):
             continue
         if len(words) < 4:
             raise ValueError(f"{path.name}: capacitor with no value: {line}")
-        a, b, farads = words[1], words[2], value(words[3])
+        a, b, farads = words[1].upper(), words[2].upper(), value(words[3])
         if {a, b} == {pos, neg}:
             between += farads
         elif a in to_ground:
@@ -44,6 +53,16 @@ def capacitances(path, pos="P", neg="P_N"):
         elif b in to_ground:
             to_ground[b] += farads
     return to_ground[pos], to_ground[neg], between
+
+
+def wiring_capacitances(path):
+    """Return the capacitances of P and P_N, or fail when either is below the least."""
+    pos, neg, between = capacitances(path)
+    print(f"capacitance from {path.name}: P {pos * 1e15:.2f} fF, P_N {neg * 1e15:.2f} fF, between {between * 1e15:.2f} fF")
+    for name, farads in (("P", pos), ("P_N", neg)):
+        if farads < LEAST_CAPACITANCE:
+            raise ValueError(f"{path.name}: {name} has {farads * 1e15:.2f} fF to AC ground, below the least {LEAST_CAPACITANCE * 1e15:.2f} fF")
+    return pos, neg, between
 
 
 # Hand calculation
@@ -63,7 +82,7 @@ def run_bench(netlist, folder):
 
 # Comparisons
 @pytest.fixture(scope="module")
-def schematic_figures():
+def schematic_figures(ngspice):
     figures = run_bench(SCHEMATIC, "schematic")
     print("bench on the schematic at typ:", figures)
     return figures
@@ -89,14 +108,13 @@ def test_return_loss_by_hand_on_schematic(schematic_figures):
     assert abs(bench - hand) <= RETURN_LOSS_TOLERANCE_DB
 
 
-def test_return_loss_by_hand_on_extracted():
+def test_return_loss_by_hand_on_extracted(ngspice):
     assert EXTRACTED.exists(), "no build/extracted/cml_term50.spice; run make extract first"
     w, l = resistor_sizes(EXTRACTED)[0]
-    pos, neg, between = capacitances(EXTRACTED)
+    pos, neg, between = wiring_capacitances(EXTRACTED)
     ground = (pos + neg) / 2
     hand = hand_return_loss(hand_resistance(w, l), ground, between)
     bench = run_bench(EXTRACTED, "extracted")["rl_16g_db"]
-    print(f"capacitance from build/extracted: P {pos * 1e15:.2f} fF, P_N {neg * 1e15:.2f} fF, between {between * 1e15:.2f} fF")
     print(f"rl_16g: hand {hand:.2f} dB, bench on the extracted netlist {bench:.2f} dB")
     assert abs(pos - neg) <= 0.1 * max(pos, neg)
     assert abs(bench - hand) <= RETURN_LOSS_TOLERANCE_DB
@@ -110,8 +128,43 @@ def test_hand_return_loss_sees_a_doubled_capacitance():
     assert single - double > RETURN_LOSS_TOLERANCE_DB
 
 
+# Wiring capacitance of the extracted netlist
+@pytest.mark.parametrize("picofarads, passed", [(0.49e-3, False), (0.51e-3, True)])
+def test_least_capacitance(tmp_path, picofarads, passed):
+    netlist = tmp_path / "edge.spice"
+    netlist.write_text(f".subckt cml_term50 P P_N VCC VEE VB\nCw0 P VEE {picofarads}p\nCw1 P_N VEE {picofarads}p\n.ends\n")
+    print(f"reading {picofarads * 1e3:.2f} fF on P and P_N against the least {LEAST_CAPACITANCE * 1e15:.2f} fF")
+    if passed:
+        assert wiring_capacitances(netlist)[:2] == (pytest.approx(picofarads * 1e-12), pytest.approx(picofarads * 1e-12))
+    else:
+        with pytest.raises(ValueError, match="below the least"):
+            wiring_capacitances(netlist)
+
+
+@pytest.mark.parametrize("first, second", [("P", "P_N"), ("P_N", "P")])
+def test_one_bare_pin_fails(tmp_path, first, second):
+    netlist = tmp_path / "bare.spice"
+    netlist.write_text(f".subckt cml_term50 P P_N VCC VEE VB\nCw0 {first} VEE 2f\nCw1 {second} VEE 0.1f\n.ends\n")
+    print(f"reading 2 fF on {first} and 0.1 fF on {second}")
+    with pytest.raises(ValueError, match=f": {second} has 0.10 fF"):
+        wiring_capacitances(netlist)
+
+
+def test_netlist_without_capacitors_fails():
+    print("reading the extracted cml_term50 with every capacitor removed")
+    with pytest.raises(ValueError, match="P has 0.00 fF"):
+        wiring_capacitances(CASES / "term_no_capacitors.spice")
+
+
+def test_node_names_in_any_case():
+    upper = wiring_capacitances(CASES / "term_upper.spice")
+    lower = wiring_capacitances(CASES / "term_lower.spice")
+    assert upper == lower
+    assert upper[2] > 0
+
+
 # Inputs that must fail
-def test_bench_without_the_cell_fails():
+def test_bench_without_the_cell_fails(ngspice):
     deck = spice.compose(BENCH, spice.corners()["typ"], [])
     print("running the bench with no cml_term50 netlist")
     with pytest.raises(spice.SimulationError, match="ngspice"):
