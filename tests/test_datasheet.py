@@ -1,14 +1,64 @@
 """Datasheet figure tables."""
 
+import hashlib
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
 
+from conftest import ROOT
 from cml_slices import datasheet
 
 CASES = Path(__file__).resolve().parent / "cases" / "datasheet"
+BIAS_ROWS = ["tail_current", "bias_load_regulation", "bias_supply_current", "bias_startup", "vce_max", "vbc_max"]
 
 
+# Set-up
+@pytest.fixture(autouse=True)
+def project_datasheets_untouched():
+    """Fail a test that changed a datasheet of the project."""
+    paths = sorted(ROOT.glob("cells/*/*.rst"))
+    before = {path: hashlib.sha256(path.read_bytes()).hexdigest() for path in paths}
+    yield
+    after = {path: hashlib.sha256(path.read_bytes()).hexdigest() for path in sorted(ROOT.glob("cells/*/*.rst"))}
+    assert after == before, "a test changed a datasheet in cells/"
+
+
+@pytest.fixture
+def sheets(tmp_path):
+    """Return copies of the library's datasheets, in the library's order."""
+    folder = tmp_path / "cells"
+    folder.mkdir()
+    copies = []
+    for path in datasheet.datasheets():
+        copies.append(Path(shutil.copy(path, folder / path.name)))
+    print("copied", ", ".join(copy.name for copy in copies))
+    return copies
+
+
+def make_run(tmp_path, values, report="report_good.json"):
+    """Return a run folder with a case's report.json and values.csv."""
+    run = tmp_path / "run"
+    (run / "spec").mkdir(parents=True)
+    if report:
+        shutil.copy(CASES / report, run / "report.json")
+    shutil.copy(CASES / values, run / "spec" / "values.csv")
+    print(f"run folder with {report or 'no report.json'} and {values}")
+    return run
+
+
+def texts(paths):
+    """Return the text of each datasheet."""
+    return {path: path.read_text() for path in paths}
+
+
+def head():
+    """Return the project's HEAD commit."""
+    return subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
+
+
+# Values and extremes
 @pytest.mark.parametrize("order", [1, -1])
 def test_extremes_in_both_orders(order):
     entries = [("cold", 1025.0, "uA", "extracted"), ("hot", 868.5, "uA", "extracted"), ("warm", 950.0, "uA", "extracted")][::order]
@@ -39,21 +89,155 @@ def test_missing_file_fails():
         datasheet.read_values(CASES / "absent.csv")
 
 
+# Tables
 def test_schematic_figures_are_refused():
     values = datasheet.read_values(CASES / "values_schematic.csv")
+    _, spec = datasheet.specification()
     with pytest.raises(datasheet.DatasheetError, match="schematic"):
-        datasheet.table("cml_term50", values, {}, "a test")
+        datasheet.table("cml_term50", ["termination_resistance", "termination_return_loss"], values, spec, "a test")
 
 
 def test_missing_row_fails():
     values = datasheet.read_values(CASES / "values_good.csv")
-    with pytest.raises(datasheet.DatasheetError, match="vce_max"):
-        datasheet.table("cml_bias", values, {}, "a test")
+    _, spec = datasheet.specification()
+    with pytest.raises(datasheet.DatasheetError, match="no figure of row vce_max"):
+        datasheet.table("cml_bias", BIAS_ROWS, values, spec, "a test")
 
 
-def test_fill_needs_one_block():
-    with pytest.raises(datasheet.DatasheetError):
-        datasheet.fill("no block here", "table")
+def test_row_outside_the_specification_fails():
+    values = datasheet.read_values(CASES / "values_good.csv")
+    _, spec = datasheet.specification()
+    with pytest.raises(datasheet.DatasheetError, match="row tail_currant is not in the specification"):
+        datasheet.table("cml_bias", ["tail_currant"], values, spec, "a test")
+
+
+def test_corners_of_the_specification():
+    corners, spec = datasheet.specification()
+    print("corners", corners)
+    assert corners == ["typ", "slow"]
+    assert spec["swing"].corners == ["typ", "slow"]
+
+
+def test_a_row_judged_at_fewer_corners(tmp_path):
+    corners, spec = datasheet.specification([CASES / "limits_typ_row.toml"])
+    values = datasheet.read_values(CASES / "values_typ_only.csv")
+    print("swing is judged at", spec["swing"].corners, "of", corners)
+    assert "307.8 (typ vdd=3.135)" in datasheet.table("case", ["swing"], values, spec, "a test")
+    with pytest.raises(datasheet.DatasheetError, match="row tail_current has no figure at corner slow"):
+        datasheet.table("case", ["tail_current"], values, spec, "a test")
+
+
+def test_unknown_corner_of_a_row_fails():
+    with pytest.raises(datasheet.DatasheetError, match="row swing names unknown corners fast"):
+        datasheet.specification([CASES / "limits_unknown_corner.toml"])
+
+
+# Figure blocks and row lists
+@pytest.mark.parametrize("text", [
+    "no block here\n.. figures: swing\n",
+    f".. figures: swing\n{datasheet.BEGIN}\none\n{datasheet.END}\n{datasheet.BEGIN}\ntwo\n{datasheet.END}\n",
+    f".. figures: swing\n{datasheet.END}\nold\n{datasheet.BEGIN}\n",
+    f".. figures: swing\n{datasheet.BEGIN}\nold\n",
+])
+def test_fill_needs_one_block(text):
+    with pytest.raises(datasheet.DatasheetError, match="the datasheet needs one figure block"):
+        datasheet.fill(text, "table", "stamp")
+
+
+def test_fill_replaces_the_block():
     text = f"head\n{datasheet.BEGIN}\nold\n{datasheet.END}\ntail\n"
-    filled = datasheet.fill(text, "new")
+    filled = datasheet.fill(text, "new", "a stamp")
+    print(filled)
     assert "old" not in filled and "new" in filled and filled.endswith("tail\n")
+    assert f"{datasheet.BEGIN}\n   a stamp\n" in filled
+
+
+def test_row_list_before_the_block():
+    text = f"Figures\n\n.. figures: swing vce_max\n\n{datasheet.BEGIN}\nold\n{datasheet.END}\n"
+    assert datasheet.row_list(text) == ["swing", "vce_max"]
+    assert datasheet.row_list("A datasheet with no figures.\n") is None
+
+
+@pytest.mark.parametrize("text, message", [
+    (f"{datasheet.BEGIN}\nold\n{datasheet.END}\n", "needs one row list"),
+    (f".. figures: swing\n.. figures: swing\n{datasheet.BEGIN}\n{datasheet.END}\n", "needs one row list"),
+    (f"{datasheet.BEGIN}\n.. figures: swing\n{datasheet.END}\n", "must come before"),
+    (".. figures: swing\nno block\n", "no figure block"),
+    (f".. figures:\n{datasheet.BEGIN}\n{datasheet.END}\n", "name each row once"),
+    (f".. figures: swing swing\n{datasheet.BEGIN}\n{datasheet.END}\n", "name each row once"),
+])
+def test_broken_row_list_fails(text, message):
+    print("expecting", message)
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.row_list(text)
+
+
+def test_each_datasheet_once():
+    paths = datasheet.datasheets()
+    print("datasheets", [path.name for path in paths])
+    assert [path.name for path in paths] == ["cml_fill.rst", "cml_bias.rst", "cml_term50.rst", "cml_buf_1.rst"]
+
+
+# Whole runs, all or nothing
+def test_a_good_run_fills_every_datasheet_with_a_stamp(tmp_path, sheets):
+    before = texts(sheets)
+    run = make_run(tmp_path, "values_run.csv")
+    datasheet.make(run, sheets)
+    after = texts(sheets)
+    stamp = f"Generated by make datasheets from signoff 1.6c on commit {head()[:12]}; do not edit."
+    print(stamp)
+    fill, bias, term, buffer = sheets
+    assert after[fill] == before[fill]
+    for path in (bias, term, buffer):
+        assert after[path].count(stamp) == 1
+    assert "904.4 (slow temp=125 vdd=3.135)" in after[bias]
+    assert "29.55 (slow)" in after[term]
+    assert "280.9 (slow vdd=3.135)" in after[buffer]
+    assert not list(tmp_path.glob("cells/.*.partial"))
+
+
+@pytest.mark.parametrize("values, message", [
+    ("values_no_swing.csv", "cml_buf_1.rst: cml_buf_1: no figure of row swing"),
+    ("values_typ_only.csv", "cml_bias.rst: cml_bias: row tail_current has no figure at corner slow"),
+])
+def test_a_run_lacking_figures_writes_nothing(tmp_path, sheets, values, message):
+    before = texts(sheets)
+    run = make_run(tmp_path, values)
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.make(run, sheets)
+    assert texts(sheets) == before
+
+
+@pytest.mark.parametrize("report, message", [
+    (None, "no report.json in"),
+    ("report_garbled.json", "is not readable JSON"),
+    ("report_no_version.json", "has no signoff version"),
+    ("report_untracked.json", "no input of the run .* is tracked at HEAD"),
+    ("report_changed.json", "tests/cases/datasheet/values_good.csv at HEAD .* differs from the one the run"),
+])
+def test_a_run_that_cannot_be_tied_to_a_commit_writes_nothing(tmp_path, sheets, report, message):
+    before = texts(sheets)
+    run = make_run(tmp_path, "values_run.csv", report)
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.make(run, sheets)
+    assert texts(sheets) == before
+
+
+def test_a_datasheet_without_its_row_list_fails(tmp_path, sheets):
+    before = texts(sheets)
+    term = sheets[2]
+    term.write_text(term.read_text().replace(".. figures: ", ".. figure rows: "))
+    before[term] = term.read_text()
+    run = make_run(tmp_path, "values_run.csv")
+    with pytest.raises(datasheet.DatasheetError, match="cml_term50.rst: the datasheet needs one row list"):
+        datasheet.make(run, sheets)
+    assert texts(sheets) == before
+
+
+def test_command_refuses_a_run_without_report(tmp_path, capsys):
+    run = make_run(tmp_path, "values_run.csv", None)
+    assert datasheet.main([str(run)]) == 1
+    error = capsys.readouterr().err
+    print(error)
+    assert "no report.json in" in error and "no datasheet was written" in error
+    assert datasheet.main([]) == 2
