@@ -2,8 +2,11 @@
 
 import importlib.util
 import os
+import shutil
 import sys
 from pathlib import Path
+
+import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 os.environ.setdefault("PDK_ROOT", "/opt/pdk")
@@ -18,3 +21,12 @@ def load_script(path):
         sys.modules[path.stem] = module
         spec.loader.exec_module(module)
     return sys.modules[path.stem]
+
+
+@pytest.fixture(scope="session")
+def ngspice():
+    """Return the path of ngspice; a test that simulates fails without it."""
+    path = shutil.which("ngspice")
+    assert path, "ngspice is not on PATH; the tests that simulate need it"
+    print("ngspice:", path)
+    return path
