@@ -8,16 +8,12 @@ from . import devices, rules, template
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
-BOUNDARY = (189, 4)
 
 # Emitter pitch of a multi-emitter npn13G2, as the PCell draws it.
 NPN_FINGER_PITCH = 1.85
 
 # Metal1 head of an rppd, from the body's end, as the PCell draws it.
 RESISTOR_HEAD = (0.13, 0.43)
-
-# Cut pitch in arrays: the kit asks 0.29 um between cuts with three close neighbours.
-ARRAY_SPACE = 0.29
 
 
 def snap(value):
@@ -51,7 +47,7 @@ class Slice:
         self.pins = []
         self.directions = {}
         self._layers = {}
-        self.box_on(BOUNDARY, 0, 0, self.width, self.height)
+        self.box_on(rules.get("gds.prBoundary.boundary"), 0, 0, self.width, self.height)
         if rails:
             self._frame()
 
@@ -88,7 +84,11 @@ class Slice:
     def vias(self, via, x1, y1, x2, y2):
         """Fill a box with cuts of one via layer, leaving its enclosures."""
         size = rules.get(f"{via}.width")
-        space = max(rules.get(f"{via}.space"), ARRAY_SPACE if via.startswith("Via") else 0)
+        space = rules.get(f"{via}.space")
+
+        # Space Via1 to Via4 cuts as in a large array
+        if via.startswith("Via"):
+            space = max(space, rules.get(f"{via}.array_space"))
         enclosure = max(rules.get(f"{via}.below"), rules.get(f"{via}.above"))
         xs = _cuts(x1, x2, size, space, enclosure)
         ys = _cuts(y1, y2, size, space, enclosure)

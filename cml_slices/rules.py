@@ -7,6 +7,20 @@ DECK_RULES = {
     "TopVia1.below": (0.10, "TV1.c asks 0.10 um of Metal5 around TopVia1; PDKMaster states 0.01"),
 }
 
+# Rules of the kit's KLayout deck, in its extra set, that PDKMaster does not state.
+DECK_ONLY_RULES = {
+    "Via1.array_space": (0.29, "V1.b1 asks 0.29 um between Via1 cuts in an array of more than three rows and columns"),
+    "Via2.array_space": (0.29, "V2.b1 asks 0.29 um between Via2 cuts in an array of more than three rows and columns"),
+    "Via3.array_space": (0.29, "V3.b1 asks 0.29 um between Via3 cuts in an array of more than three rows and columns"),
+    "Via4.array_space": (0.29, "V4.b1 asks 0.29 um between Via4 cuts in an array of more than three rows and columns"),
+}
+
+# GDS layers of the kit that PDKMaster does not name
+KIT_LAYERS = {
+    # The kit's standard cells draw their outline here; its density deck takes any prBoundary 189/0 shape as the chip's area.
+    "prBoundary.boundary": (189, 4),
+}
+
 
 class RuleError(Exception):
     """A rule that is missing or not a number on the grid."""
@@ -79,6 +93,10 @@ def read(technology=None):
             raise RuleError(f"deck rule {key} names no PDKMaster rule")
         rules[key] = max(rules[key], deck)
 
+    # Deck rules beside PDKMaster
+    for key, (deck, _) in DECK_ONLY_RULES.items():
+        rules[key] = deck
+
     # GDS layer numbers
     from c4m.pdk.ihpsg13g2 import gds_layers, textgds_layers
 
@@ -86,6 +104,8 @@ def read(technology=None):
         rules[f"gds.{layer}"] = tuple(number)
     for layer, number in textgds_layers.items():
         rules[f"text.{layer}"] = tuple(number)
+    for layer, number in KIT_LAYERS.items():
+        rules[f"gds.{layer}"] = number
     return rules
 
 

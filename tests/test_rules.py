@@ -1,10 +1,12 @@
 """Rule reading."""
 
+import json
+from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
 
-from cml_slices import rules
+from cml_slices import devices, rules
 
 
 class Primitives(dict):
@@ -46,6 +48,28 @@ def test_deck_rule_wins_over_pdkmaster():
     table = rules.read()
     print("TopVia1 Metal5 enclosure", table["TopVia1.below"])
     assert table["TopVia1.below"] == pytest.approx(0.10)
+
+
+def test_deck_rules_beside_pdkmaster():
+    table = rules.read()
+    for level in range(1, 5):
+        key = f"Via{level}.array_space"
+        print(key, table[key], rules.DECK_ONLY_RULES[key][1])
+        assert table[key] == pytest.approx(0.29)
+        assert rules.DECK_ONLY_RULES[key][1].startswith(f"V{level}.b1 ")
+    print("TopMetal1 space", table["TopMetal1.space"], "boundary", table["gds.prBoundary.boundary"])
+    assert table["TopMetal1.space"] == pytest.approx(1.64)
+    assert table["gds.prBoundary.boundary"] == (189, 4)
+
+
+def test_deck_rules_match_the_kit_deck():
+    path = Path(devices.kit_root()) / "libs.tech" / "klayout" / "tech" / "drc" / "rule_decks" / "sg13g2_tech_default.json"
+    print(f"reading {path}")
+    deck = json.loads(path.read_text())["drc_rules"]
+    print("V1.b1", deck["V1_b1"], "TM1.b", deck["TM1_b"], "TV1.c", deck["TV1_c"])
+    assert rules.get("Via1.array_space") == pytest.approx(deck["V1_b1"])
+    assert rules.get("TopMetal1.space") == pytest.approx(deck["TM1_b"])
+    assert rules.get("TopVia1.below") == pytest.approx(deck["TV1_c"])
 
 
 def test_missing_primitive_fails():

@@ -2,7 +2,7 @@
 
 import sys
 
-from cml_slices import template
+from cml_slices import rules, template
 from cml_slices.drawing import Slice
 from cml_slices.generate import main
 
@@ -30,7 +30,6 @@ NEAR, INNER, OUTER = 7.55, 9.0, 10.7
 # 19 pitches less 0.12 um puts that plate 0.06 um past the MIM's ends, 1.64 um
 # (TM1.b) below the VCC stripe; the MIM then keeps MIM.e (0.6 um) from the VEE rail.
 MIM_LEFT, MIM_BOTTOM, MIM_RIGHT, MIM_TOP = 0.71, 2.72, 11.29, 26.54
-TM1_SPACE = 1.64
 
 
 def build():
@@ -130,7 +129,8 @@ def build():
     # Capacitor top plate to the VEE rail; its Metal5 plate overlaps the VB track.
     # Draw the strap as wide as the top plate: a narrower one leaves a notch
     # under TM1.b between the plate and the rail.
-    if template.VCC_RAIL[0] - plate.top < TM1_SPACE - 1e-6 or plate.left < TM1_SPACE / 2 - 1e-6:
+    space = rules.get("TopMetal1.space")
+    if template.VCC_RAIL[0] - plate.top < space - 1e-6 or plate.left < space / 2 - 1e-6:
         raise ValueError(f"{NAME}: the MIM top plate {plate} breaks TM1.b")
     s.box("TopMetal1", plate.left, template.VEE_RAIL[0], plate.right, plate.bottom + 0.5)
     return s
