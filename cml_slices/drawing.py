@@ -9,12 +9,6 @@ from . import devices, rules, template
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
 
-# Emitter pitch of a multi-emitter npn13G2, as the PCell draws it.
-NPN_FINGER_PITCH = 1.85
-
-# Metal1 head of an rppd, from the body's end, as the PCell draws it.
-RESISTOR_HEAD = (0.13, 0.43)
-
 
 def snap(value):
     """Round a length to the manufacturing grid."""
@@ -135,55 +129,79 @@ class Slice:
         self.top.insert(db.DCellInstArray(device_cell.cell_index(), trans))
         return trans
 
+    def variant(self, device, **parameters):
+        """Return the PCell variant of a kit device in this slice's layout."""
+        return devices.cell(self.layout, device, **parameters)
+
     def device(self, device, x, y, rotation=0, mirror=False, **parameters):
         """Place a kit device and return its cell and transform."""
-        variant = devices.cell(self.layout, device, **parameters)
+        variant = self.variant(device, **parameters)
         return variant, self.place(variant, x, y, rotation, mirror)
 
+    # Terminals
+    def terminals(self, variant, place, name, purpose="drawing", label=None, count=1):
+        """Return the count merged shapes of a kit layer in a placed device, or those holding a label, as boxes.
+
+        Fail naming the device and the layer unless the PCell draws exactly count of them.
+        """
+        region = db.Region(variant.begin_shapes_rec(self.layer(name, purpose))).merged()
+        shapes = list(region.each())
+
+        # Keep the shapes holding the label
+        if label is not None:
+            texts = db.Texts(variant.begin_shapes_rec(self.layer("TEXT")))
+            points = [text.position() for text in texts.each() if text.string == label]
+            shapes = [shape for shape in shapes if any(shape.inside(point) for point in points)]
+
+        if len(shapes) != count:
+            layer = name if purpose == "drawing" else f"{name}.{purpose}"
+            labelled = f" labelled {label}" if label is not None else ""
+            raise devices.GeneratorError(
+                f"{variant.basic_name()} draws {len(shapes)} {layer} shapes{labelled}, not {count}"
+            )
+        return [shape.bbox().to_dtype(self.layout.dbu).transformed(place) for shape in shapes]
+
+    def terminal(self, variant, place, name, purpose="drawing", label=None):
+        """Return the one merged shape of a kit layer in a placed device, or the one holding a label."""
+        return self.terminals(variant, place, name, purpose, label)[0]
+
+    def heads(self, variant, place=None, sideways=False):
+        """Return the Metal1 heads of a placed resistor, as bottom and top, or left and right when sideways."""
+        found = self.terminals(variant, place or db.DCplxTrans(), "Metal1", "pin", count=2)
+        if sideways:
+            return dict(zip(("left", "right"), sorted(found, key=lambda box: box.center().x)))
+        return dict(zip(("bottom", "top"), sorted(found, key=lambda box: box.center().y)))
+
+    # Devices with terminals
     def npn(self, x, y, nx=1, mirror=False):
         """Place an npn13G2 with its emitter centre at (x, y); return its terminal boxes.
 
         A mirrored npn is flipped about the row of its emitter centre, so its collector lies below the emitter.
         """
-        self.device("npn13G2", x, y, mirror=mirror, Nx=nx)
-        span = (nx - 1) * NPN_FINGER_PITCH
-        collector = (1.01, 1.25) if nx == 1 else (1.02, 1.46)
-        terminals = {
-            "C": (x - 0.925, collector[0], x + 0.925 + span, collector[1]),
-            "B": (x - 0.975, -1.26, x + 0.975 + span, -1.02),
-            "E": (x - 0.925, -0.785, x + 0.925 + span, 0.77),
-        }
+        variant, place = self.device("npn13G2", x, y, mirror=mirror, Nx=nx)
 
-        # Flip the heights about the emitter centre
-        if mirror:
-            terminals = {name: (x1, -y2, x2, -y1) for name, (x1, y1, x2, y2) in terminals.items()}
-        return {name: db.DBox(x1, y + y1, x2, y + y2) for name, (x1, y1, x2, y2) in terminals.items()}
+        # Take E from the Metal2 drawing: the PCell's Metal2 pin is narrower than the metal wires join.
+        return {
+            "C": self.terminal(variant, place, "Metal1", "pin", label="C"),
+            "B": self.terminal(variant, place, "Metal1", "pin", label="B"),
+            "E": self.terminal(variant, place, "Metal2", label="E"),
+        }
 
     def resistor(self, device, x, y, w, l):
         """Place an unbent resistor with its body's lower left at (x, y); return its heads."""
-        self.device(device, x, y, w=w, l=l)
-        near, far = RESISTOR_HEAD
-        return {
-            "bottom": db.DBox(x + 0.02, y - far, x + w - 0.02, y - near),
-            "top": db.DBox(x + 0.02, y + l + near, x + w - 0.02, y + l + far),
-        }
+        return self.heads(*self.device(device, x, y, w=w, l=l))
 
     def sideways_resistor(self, device, x, y, w, l, mirror=False):
         """Place a resistor with its body across the slice, over x to x + l and y to y + w; return its heads."""
         if mirror:
-            self.device(device, x, y, rotation=90, mirror=True, w=w, l=l)
+            placed = self.device(device, x, y, rotation=90, mirror=True, w=w, l=l)
         else:
-            self.device(device, x + l, y, rotation=90, w=w, l=l)
-        bottom, top = y + 0.02, y + w - 0.02
-        return {
-            "left": db.DBox(x - RESISTOR_HEAD[1], bottom, x - RESISTOR_HEAD[0], top),
-            "right": db.DBox(x + l + RESISTOR_HEAD[0], bottom, x + l + RESISTOR_HEAD[1], top),
-        }
+            placed = self.device(device, x + l, y, rotation=90, w=w, l=l)
+        return self.heads(*placed, sideways=True)
 
     def tap(self, x, y):
         """Place a ptap1 with its lower left at (x, y); return its Metal1."""
-        self.device("ptap1", x, y)
-        return db.DBox(x + 0.14, y + 0.09, x + 0.64, y + 0.69)
+        return self.terminal(*self.device("ptap1", x, y), "Metal1")
 
     # Pins
     def pin(self, net, name, x1, y1, x2, y2, use="SIGNAL"):

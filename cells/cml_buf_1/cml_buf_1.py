@@ -3,7 +3,7 @@
 import sys
 
 from cml_slices import template
-from cml_slices.drawing import RESISTOR_HEAD, Slice
+from cml_slices.drawing import Slice
 from cml_slices.generate import main
 
 NAME = "cml_buf_1"
@@ -81,7 +81,8 @@ def build():
     emitter = s.resistor("rppd", *EMITTER_AT, *EMITTER)
 
     # Put each load's signal head on its collector row
-    load_y = q1["C"].top - LOAD[1] - RESISTOR_HEAD[1]
+    reach = s.heads(s.variant("rppd", w=LOAD[0], l=LOAD[1]))["top"].top
+    load_y = q1["C"].top - reach
     r1 = s.resistor("rppd", LOAD_X, load_y, *LOAD)
     r2 = s.resistor("rppd", LOAD_X, upper.y(load_y + LOAD[1]), *LOAD)
     tie = s.tap(0.61, 2.3)

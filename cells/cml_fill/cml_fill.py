@@ -7,9 +7,6 @@ from cml_slices.generate import main
 
 WIDTHS = (1, 2, 4)
 
-# Side of the ptap1 that the kit's PCell draws by default
-TAP_SIZE = 0.78
-
 
 def build(sites):
     """Draw a fill slice of a number of sites: rails, VB and a substrate tie."""
@@ -18,7 +15,7 @@ def build(sites):
     # Substrate tie on VEE, centred
     x = s.width / 2
     pad = s.vee_tap(x)
-    tie = s.tap(x - TAP_SIZE / 2, pad.top + 0.3)
+    tie = s.tap(x - s.variant("ptap1").dbbox().center().x, pad.top + 0.3)
     s.box("Metal1", x - 0.15, pad.top - 0.1, x + 0.15, tie.bottom + 0.1)
     return s
 

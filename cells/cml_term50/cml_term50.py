@@ -45,7 +45,7 @@ def build():
         s.pin(net, "Metal3", template.SIDE_KEEPOUT, y - 0.1, right_side, y + 0.1)
 
     # Substrate tie to VEE in the middle
-    tie = s.tap(middle - 0.39, 2.3)
+    tie = s.tap(middle - s.variant("ptap1").dbbox().center().x, 2.3)
     pad = s.vee_tap(middle)
     s.box("Metal1", middle - 0.15, pad.top, middle + 0.15, tie.bottom + 0.1)
     return s
