@@ -3,7 +3,7 @@
 import klayout.db as db
 import pytest
 
-from cml_slices import rules, template
+from cml_slices import devices, rules, template
 from cml_slices.drawing import METALS, VIAS, Slice
 
 # Each via needs this much of its metals on its narrow sides and this much on its wide ones.
@@ -105,3 +105,128 @@ def test_npn_terminals_lie_on_the_pcell_metal(nx, mirror):
     assert terminals["E"] in metal2
     below = terminals["C"].center().y < terminals["E"].center().y
     assert below == mirror
+
+
+# Terminals the hand offsets of the kit's PCells gave, for an npn13G2 with
+# its emitter centre at (4.8, 15.0): (Nx, mirrored) to C, B and E boxes.
+NPN_TERMINALS = {
+    (1, False): {"C": (3.875, 16.01, 5.725, 16.25), "B": (3.825, 13.74, 5.775, 13.98), "E": (3.875, 14.215, 5.725, 15.77)},
+    (2, False): {"C": (3.875, 16.02, 7.575, 16.46), "B": (3.825, 13.74, 7.625, 13.98), "E": (3.875, 14.215, 7.575, 15.77)},
+    (1, True): {"C": (3.875, 13.75, 5.725, 13.99), "B": (3.825, 16.02, 5.775, 16.26), "E": (3.875, 14.23, 5.725, 15.785)},
+    (2, True): {"C": (3.875, 13.54, 7.575, 13.98), "B": (3.825, 16.02, 7.625, 16.26), "E": (3.875, 14.23, 7.575, 15.785)},
+}
+
+
+def corners(box):
+    """Return a box's corners as a tuple, in um."""
+    return (box.left, box.bottom, box.right, box.top)
+
+
+@pytest.mark.parametrize("nx, mirror", list(NPN_TERMINALS))
+def test_npn_terminals_match_the_hand_offsets(nx, mirror):
+    drawn = Slice("probe", 4, rails=False)
+    terminals = drawn.npn(4.8, 15.0, nx=nx, mirror=mirror)
+    for name, expected in NPN_TERMINALS[nx, mirror].items():
+        print(f"Nx={nx} mirror={mirror} {name}: read {corners(terminals[name])}, hand {expected}")
+        assert corners(terminals[name]) == pytest.approx(expected, abs=1e-6)
+    assert sorted(terminals) == ["B", "C", "E"]
+
+
+def test_resistor_heads_unbent_and_sideways():
+    drawn = Slice("probe", 4, rails=False)
+    read = {
+        "unbent": drawn.resistor("rppd", 7.55, 6.0, 0.5, 2.0),
+        "sideways": drawn.sideways_resistor("rppd", 0.95, 17.0, 10.0, 1.6),
+        "mirrored": drawn.sideways_resistor("rppd", 5.0, 17.0, 10.0, 1.6, mirror=True),
+    }
+    expected = {
+        "unbent": {"bottom": (7.57, 5.57, 8.03, 5.87), "top": (7.57, 8.13, 8.03, 8.43)},
+        "sideways": {"left": (0.52, 17.02, 0.82, 26.98), "right": (2.68, 17.02, 2.98, 26.98)},
+        "mirrored": {"left": (4.57, 17.02, 4.87, 26.98), "right": (6.73, 17.02, 7.03, 26.98)},
+    }
+    for case, heads in expected.items():
+        print(f"{case}: {read[case]}")
+        assert sorted(read[case]) == sorted(heads)
+        for name, box in heads.items():
+            assert corners(read[case][name]) == pytest.approx(box, abs=1e-6)
+
+
+def test_tap_metal():
+    drawn = Slice("probe", 2, rails=False)
+    tie = drawn.tap(0.61, 2.3)
+    print(f"ptap1 Metal1 {tie}")
+    assert corners(tie) == pytest.approx((0.75, 2.39, 1.25, 2.99), abs=1e-6)
+
+
+def copies(monkeypatch, edit=None):
+    """Make the slice's kit devices plain copies of their PCell variants, changed by edit."""
+    original = devices.cell
+
+    def copy(layout, device, **parameters):
+        source = db.Layout()
+        source.dbu = layout.dbu
+        cell = layout.create_cell(device)
+        cell.copy_shapes(original(source, device, **parameters))
+        if edit:
+            edit(layout, cell)
+        return cell
+
+    monkeypatch.setattr(devices, "cell", copy)
+
+
+def erase(layer, below=None):
+    """Return an edit that erases the shapes of a kit layer, or those below a height in um."""
+
+    def edit(layout, cell):
+        shapes = cell.shapes(layout.layer(*rules.get(f"gds.{layer}")))
+        doomed = [shape for shape in shapes.each() if below is None or shape.dbbox().top < below]
+        print(f"erasing {len(doomed)} {layer} shapes of {cell.name}")
+        for shape in doomed:
+            shapes.erase(shape)
+
+    return edit
+
+
+def label(text, x, y):
+    """Return an edit that adds a label on the kit's TEXT layer at (x, y) in um."""
+
+    def edit(layout, cell):
+        print(f"labelling {cell.name} {text} at ({x}, {y})")
+        cell.shapes(layout.layer(*rules.get("gds.TEXT"))).insert(db.DText(text, x, y))
+
+    return edit
+
+
+PLACE = {
+    "npn13G2": lambda drawn: drawn.npn(4.8, 15.0),
+    "npn13G2 Nx=2": lambda drawn: drawn.npn(4.8, 15.0, nx=2),
+    "rppd": lambda drawn: drawn.resistor("rppd", 7.55, 6.0, 0.5, 2.0),
+    "ptap1": lambda drawn: drawn.tap(0.61, 2.3),
+}
+
+
+@pytest.mark.parametrize("device", list(PLACE))
+def test_plain_copies_read_as_the_pcells(monkeypatch, device):
+    expected = PLACE[device](Slice("probe", 4, rails=False))
+    copies(monkeypatch)
+    read = PLACE[device](Slice("probe", 4, rails=False))
+    print(f"{device}: {read}")
+    assert read == expected
+
+
+@pytest.mark.parametrize(
+    "device, edit, message",
+    [
+        ("npn13G2", erase("Metal1.pin", below=0), "npn13G2 draws 0 Metal1.pin shapes labelled B, not 1"),
+        ("npn13G2 Nx=2", erase("Metal2"), "npn13G2 draws 0 Metal2 shapes labelled E, not 1"),
+        ("npn13G2", label("C", 0, -1.14), "npn13G2 draws 2 Metal1.pin shapes labelled C, not 1"),
+        ("rppd", erase("Metal1.pin", below=0), "rppd draws 1 Metal1.pin shapes, not 2"),
+        ("ptap1", erase("Metal1"), "ptap1 draws 0 Metal1 shapes, not 1"),
+    ],
+)
+def test_missing_or_ambiguous_terminal_fails(monkeypatch, device, edit, message):
+    copies(monkeypatch, edit)
+    with pytest.raises(devices.GeneratorError) as failure:
+        PLACE[device](Slice("probe", 4, rails=False))
+    print(f"{device}: {failure.value}")
+    assert str(failure.value) == message
