@@ -1,10 +1,11 @@
 """Kit model values for hand calculations."""
 
-import os
 import re
 from pathlib import Path
 
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+from cml_slices.devices import kit_root
+
+MODELS = Path(kit_root()) / "libs.tech" / "ngspice" / "models"
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 NUMBER = r"([-+0-9.eE]+)([fpnum]?)"
