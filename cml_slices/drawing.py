@@ -167,7 +167,9 @@ class Slice:
 
     def heads(self, variant, place=None, sideways=False):
         """Return the Metal1 heads of a placed resistor, as bottom and top, or left and right when sideways."""
-        found = self.terminals(variant, place or db.DCplxTrans(), "Metal1", "pin", count=2)
+        if place is None:
+            place = db.DCplxTrans()
+        found = self.terminals(variant, place, "Metal1", "pin", count=2)
         if sideways:
             return dict(zip(("left", "right"), sorted(found, key=lambda box: box.center().x)))
         return dict(zip(("bottom", "top"), sorted(found, key=lambda box: box.center().y)))
@@ -180,7 +182,8 @@ class Slice:
         """
         variant, place = self.device("npn13G2", x, y, mirror=mirror, Nx=nx)
 
-        # Take E from the Metal2 drawing: the PCell's Metal2 pin is narrower than the metal wires join.
+        # Name each terminal by the PCell's TEXT label on it. Take E from the
+        # Metal2 drawing: the PCell's Metal2 pin is narrower than the metal wires join.
         return {
             "C": self.terminal(variant, place, "Metal1", "pin", label="C"),
             "B": self.terminal(variant, place, "Metal1", "pin", label="B"),
