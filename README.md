@@ -11,7 +11,18 @@ placeable-cml-slices is a kit of series-gated current-mode logic cells on the np
 | cml_term50 | 50 ohm termination of each rail of a pair to VCC | P P_N VCC VEE VB | 3 | 217.7 |
 | cml_buf_1 | CML buffer, L1 in, L1 out, one unit tail | A A_N Y Y_N VCC VEE VB | 6 | 435.5 |
 
-Signals are differential pairs (`A` and `A_N`). You run the library from one supply, VCC = 3.3 V (3.135 to 3.465 V), with VEE at 0 V. An L1 pair swings from VCC down by 300 mV. Each cell's datasheet, `cells/CELL/CELL.rst`, gives its figures and the run they came from.
+Signals are differential pairs (`A` and `A_N`). You run the library from one supply, VCC = 3.3 V (3.135 to 3.465 V), with VEE at 0 V. Each cell's datasheet, `cells/FAMILY/FAMILY.rst`, gives its figures and the run they came from.
+
+## Terms
+
+| Term | Meaning |
+|---|---|
+| L1 | the upper series-gating level: a pair that swings from VCC down by 300 mV, for data inputs and every output |
+| L2 | the lower level, one Vbe (0.75 to 1.0 V) below L1, for clock and second inputs; a level shifter or an emitter-follower output feeds it |
+| unit tail | the current source of one switching pair: one npn13G2 with Nx = 1 on VB, carrying 1 mA (0.8 to 1.2 mA); the `_1` in a cell's name is its drive in unit tails |
+| family | the cells that one generator draws at several drives or widths, such as cml_fill_1, _2 and _4 |
+| fixture | one bench block for one cell in `benches/fixtures/CELL.sp`: its input sources, a driver, the cell under test (an instance named `x..._dut`) and its rated load; the project's vce and swing benches are built from the fixtures |
+| sign-off fixture | the `fixture` key of `signoff/cml.toml`: the lines that `signoff` puts beside each cell in its own benches, here one cml_bias on VB |
 
 ## Slice template
 
@@ -41,12 +52,22 @@ No horizontal Metal5 or TopMetal1 wire crosses cml_bias, so you place a bias sli
 
 ## Build and test
 
-You need a machine with the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice, Magic, Netgen, KLayout and Python 3.11. Two commands do all the set-up, including the Python environment in `.venv`:
+You need a machine with the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice, Magic, Netgen, KLayout, the `signoff` command and Python 3.11. Two commands do all the set-up, including the Python environment in `.venv`. The times are those of one run on an 8-core machine, from a fresh clone.
 
-| Command | What it does |
+| Command | What it does | Time |
+|---|---|---|
+| `make` | installs `.venv`, draws every slice and extracts it | 2 minutes, half of it installing packages |
+| `make check` | after `make`: runs the project's tests, one line a test, and the pair-balance check, then `signoff run signoff/cml.toml` | 3 minutes, most of it sign-off |
+
+Each GDS, LEF and extracted netlist is a make target of its own, so `make` redraws only the slices whose generator or whose drawing code changed, and extracts only the slices whose GDS changed. A GDS that you delete is drawn again.
+
+| Path | What it holds |
 |---|---|
-| `make` | draws every slice (`build/gds`, `build/lef`) and extracts it (`build/extracted`) |
-| `make check` | runs the project's tests and the pair-balance check, then `signoff run signoff/cml.toml` |
+| `build/gds/CELL.gds` | each slice's layout |
+| `build/lef/CELL.lef`, `build/site/cml_site.lef` | the rebuilt LEF of each slice and of the site |
+| `build/extracted/CELL.spice` | each slice's extracted netlist; `build/signoff/extract/CELL/` holds its extraction logs |
+| `build/signoff/cml/report.json` | the verdict, checks and figures of the last sign-off run; `spec/values.csv` beside it holds every figure at every corner |
+| `cells/FAMILY/FAMILY.rst` | the datasheets, whose figure tables `make datasheets` fills from a sign-off run |
 
 `.ci/run` installs the system packages it uses and runs `make check` from an empty HOME.
 
@@ -55,13 +76,27 @@ Three more targets keep the committed generated files current. Each generated fi
 | Command | When you run it |
 |---|---|
 | `make update-views` | after you change a generator: copies the rebuilt LEF files over the committed ones |
-| `make benches` | after you add a cell with HBTs or change a fixture: writes `benches/vce.sp` and `benches/tails63.inc` |
-| `make datasheets` | after `make check`: fills each datasheet's figure table from the sign-off spec table |
+| `make benches` | after you add a cell or change a fixture: writes `benches/vce.sp`, `benches/swing.sp` and `benches/tails63.inc` |
+| `make datasheets` | after `make check` on a committed tree: fills each datasheet's figure table from `build/signoff/cml`, or writes none |
+
+`make datasheets` refuses a run that lacks `report.json`, a figure of a listed row, or a corner of the specification, and a run whose inputs differ from the commit you are on. It stamps each table with the signoff version and the commit of the run.
+
+## Adding a cell
+
+The Makefile, the bench generators, the datasheet tool and the tests all take the cell list from `[library].cells` in `signoff/cml.toml`. Adding a cell needs only these three things:
+
+| What | Where |
+|---|---|
+| its folder | `cells/FAMILY/`: the generator `FAMILY.py`, which lists the cells it draws in `CELLS`, and for each cell its schematic `CELL.spice`, its Verilog model `CELL.v` and its LEF `CELL.lef`, with the datasheet `FAMILY.rst` |
+| its `[[cell]]` block | `signoff/cml.toml`, with the cell's name added to `[library].cells` |
+| its fixture | `benches/fixtures/CELL.sp`, for a cell with outputs |
+
+A family with several drives, such as cml_latch_1 and cml_latch_4, is one generator that takes the drive as a parameter, as `cells/cml_fill/cml_fill.py` takes the width. A datasheet names the specification rows it shows in a comment line `.. figures: ROW ROW ...` just before its figure block. After you add the files, run `make update-views` to write the LEF and `make benches` to put the fixture into the vce and swing benches, and commit both.
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the build machines. The specification is `signoff/cml.limits.toml`, a locked copy; `signoff/cml.toml` configures the cells, benches and views. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on `signoff/pending` with its reason, and no release is cut while that list holds a row.
+The project needs the `signoff` command, which is installed on the build machines. The specification is `signoff/cml.limits.toml`, a locked copy; `signoff/cml.toml` configures the cells, benches and views. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` with exit status 0 means that every failing item stands on `signoff/pending` with its reason. While that list holds rows for the cells, benches and faults not built yet, `SIGNOFF OPEN` is the result you should expect from `make check`, and no release is cut.
 
 ## Tools inside the kit
 
-The generators read every rule value they draw with from PDKMaster (`c4m.pdk.ihpsg13g2.tech`), in `cml_slices/rules.py`. PDKMaster's SG13G2 technology has no HBT or MIM primitive, so the npn13G2, cap_cmim, rppd and ptap1 devices come from the kit's SG13_dev PCells through klayout.db. Where the kit's DRC deck asks more than PDKMaster states, `rules.py` takes the deck's value and names the rule.
+The generators read every rule value they draw with from PDKMaster (`c4m.pdk.ihpsg13g2.tech`), in `cml_slices/rules.py`. PDKMaster's SG13G2 technology has no HBT or MIM primitive, so the npn13G2, cap_cmim, rppd and ptap1 devices come from the kit's SG13_dev PCells through klayout.db. Where the kit's DRC deck asks more than PDKMaster states, or states a rule that PDKMaster lacks, such as the via array spaces V1.b1 to V4.b1, `rules.py` takes the deck's value and names the rule. The slice outline is drawn on prBoundary 189/4, as the kit's own standard cells draw theirs. The generators take each device's terminals from the pin and metal shapes that its PCell draws, so if the kit's PCells change, the wires follow them or the build stops and names the device.
