@@ -8,9 +8,10 @@ from pathlib import Path
 import pytest
 
 from conftest import ROOT
-from cml_slices import datasheet
+from cml_slices import datasheet, library
 
 CASES = Path(__file__).resolve().parent / "cases" / "datasheet"
+LIBRARY = CASES / "library.toml"
 BIAS_ROWS = ["tail_current", "bias_load_regulation", "bias_supply_current", "bias_startup", "vce_max", "vbc_max"]
 
 
@@ -31,7 +32,7 @@ def sheets(tmp_path):
     folder = tmp_path / "cells"
     folder.mkdir()
     copies = []
-    for path in datasheet.datasheets():
+    for path in datasheet.datasheets(library.read(LIBRARY)):
         copies.append(Path(shutil.copy(path, folder / path.name)))
     print("copied", ", ".join(copy.name for copy in copies))
     return copies
@@ -173,7 +174,7 @@ def test_broken_row_list_fails(text, message):
 
 
 def test_each_datasheet_once():
-    paths = datasheet.datasheets()
+    paths = datasheet.datasheets(library.read(LIBRARY))
     print("datasheets", [path.name for path in paths])
     assert [path.name for path in paths] == ["cml_fill.rst", "cml_bias.rst", "cml_term50.rst", "cml_buf_1.rst"]
 

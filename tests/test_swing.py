@@ -38,7 +38,8 @@ def test_both_benches_hold_each_fixture():
 
 
 def test_rails_are_the_outputs_of_the_cell_under_test():
-    found = swing.rails(vce.fixtures(), vce.read_cells(), cells())
+    blocks = {"cml_buf_1": vce.fixtures()["cml_buf_1"]}
+    found = swing.rails(blocks, vce.read_cells(), cells())
     print("rails", found)
     assert found == ["buf_y", "buf_y_n"]
 
