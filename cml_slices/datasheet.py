@@ -143,10 +143,10 @@ def _git(repository, *arguments):
 
 def run_commit(run, repository=ROOT):
     """Return the commit the run was made on, which must be HEAD, or fail."""
-    # report.json records no commit. We take HEAD as the run's commit only if every
+    # report.json records no commit. HEAD counts as the run's commit only if every
     # input that git tracks at HEAD has, in HEAD, the sha256 that the run recorded.
-    # An input that differs means the run was made on other files, so we refuse it.
-    # Inputs git does not track (build/) cannot be tied to a commit and are not compared.
+    # An input that differs means that the run was made on other files, so it is refused.
+    # Inputs that git does not track (build/) cannot be tied to a commit and are not compared.
     head = _git(repository, "rev-parse", "HEAD").decode().strip()
     tracked = set(_git(repository, "ls-tree", "-r", "-z", "--name-only", head).decode().split("\0"))
     compared = 0
@@ -280,7 +280,7 @@ def make(run_folder, sheets=None, repository=ROOT, paths=SPECIFICATION):
             if rows is None:
                 print(f"left {path.name} alone: it has no figure block")
                 continue
-            texts[path] = fill(text, table(path.stem, rows, values, spec, f"the sign-off run {run.folder.name}"), stamp)
+            texts[path] = fill(text, table(path.stem, rows, values, spec, f"the sign-off run of {run.folder.name}"), stamp)
         except DatasheetError as error:
             raise DatasheetError(f"{path}: {error}") from None
         print(f"built the figures of {path.name}: {len(rows)} rows")

@@ -1,4 +1,4 @@
-* cml_term50, extracted by Magic, node names in lower case
+* Test case: cml_term50 in the form of an extracted netlist, node names in lower case
 .subckt cml_term50 p p_n vcc vee vb
 X0 p vcc vee rppd l=1.6u w=10u b=0
 X1 vcc p_n vee rppd l=1.6u w=10u b=0
