@@ -59,7 +59,7 @@ You need a machine with the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`)
 | `make` | installs `.venv`, draws every slice and extracts it | 2 minutes, half of it installing packages |
 | `make check` | after `make`: runs the project's tests, one line a test, and the pair-balance check, then `signoff run signoff/cml.toml` | 3 minutes, most of it sign-off |
 
-Each GDS, LEF and extracted netlist is a make target of its own, so `make` redraws only the slices whose generator or whose drawing code changed, and extracts only the slices whose GDS changed. A GDS that you delete is drawn again.
+Each GDS, LEF and extracted netlist is a make target of its own, so `make` redraws a slice only when its generator or a module of `cml_slices` changed, and extracts a slice only when its GDS changed. A GDS that you delete is drawn again.
 
 | Path | What it holds |
 |---|---|
