@@ -52,12 +52,12 @@ No horizontal Metal5 or TopMetal1 wire crosses cml_bias, so you place a bias sli
 
 ## Build and test
 
-You need a machine with the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice, Magic, Netgen, KLayout, the `signoff` command and Python 3.11. Two commands do all the set-up, including the Python environment in `.venv`. The times are those of one run on an 8-core machine, from a fresh clone.
+You need a machine with the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice, Magic, Netgen, KLayout, the `signoff` command and Python 3.11. Two commands do all the set-up, including the Python environment in `.venv`. The times are those of one run of each on an 8-core machine, in a fresh clone of the repository.
 
 | Command | What it does | Time |
 |---|---|---|
-| `make` | installs `.venv`, draws every slice and extracts it | 2 minutes, half of it installing packages |
-| `make check` | after `make`: runs the project's tests, one line a test, and the pair-balance check, then `signoff run signoff/cml.toml` | 3 minutes, most of it sign-off |
+| `make` | installs `.venv`, draws every slice and extracts it | 124 s |
+| `make check` | after `make`: runs the project's tests, one line a test, and the pair-balance check, then `signoff run signoff/cml.toml` | 185 s |
 
 Each GDS, LEF and extracted netlist is a make target of its own, so `make` redraws a slice only when its generator or a module of `cml_slices` changed, and extracts a slice only when its GDS changed. A GDS that you delete is drawn again.
 
