@@ -20,10 +20,13 @@ class Cell:
     """One cell of [library].cells, with the files that belong to it."""
 
     name: str
-    folder: Path
     schematic: Path
     lef: Path
     verilog: Path | None
+
+    @property
+    def folder(self):
+        return self.schematic.parent
 
     @property
     def family(self):
@@ -37,10 +40,6 @@ class Cell:
     @property
     def datasheet(self):
         return self.folder / f"{self.family}.rst"
-
-    @property
-    def fixture(self):
-        return FIXTURES / f"{self.name}.sp"
 
 
 def _path(pattern, name, where):
@@ -88,7 +87,6 @@ def read(config=CONFIG):
         verilog = settings.get("verilog", "")
         cells.append(Cell(
             name=name,
-            folder=schematic.parent,
             schematic=schematic,
             lef=_path(lefs[0], name, where),
             verilog=_path(verilog, name, where) if verilog else None,
