@@ -1,12 +1,11 @@
 """Bias bench against a hand calculation."""
 
-import importlib.util
 import math
 
 import pytest
 
 
-from conftest import ROOT
+from conftest import ROOT, load_script
 from cml_slices import spice
 from kit import hand_resistance, netlist_resistors
 
@@ -84,9 +83,7 @@ def test_load_regulation_is_a_small_positive_change(bench):
 
 
 def test_load_include_is_current():
-    spec = importlib.util.spec_from_file_location("bias_loads", ROOT / "benches" / "bias_loads.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
+    module = load_script(ROOT / "benches" / "bias_loads.py")
     committed = (ROOT / "benches" / "tails63.inc").read_text()
     print("benches/tails63.inc holds", committed.count(" vb cml_buf_1"), "buffers")
     assert committed == module.text()

@@ -1,15 +1,12 @@
 """Buffer pair balance."""
 
-import importlib.util
-
 import klayout.db as db
 import pytest
 
 from conftest import ROOT
-from cml_slices import balance
+from cml_slices import balance, library
 from cml_slices.drawing import Slice
 
-GENERATOR = ROOT / "cells" / "cml_buf_1" / "cml_buf_1.py"
 EXTRACTED = ROOT / "build" / "extracted" / "cml_buf_1.spice"
 PAIRS = [("A", "A_N"), ("Y", "Y_N")]
 
@@ -19,10 +16,7 @@ WIRING = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4"]
 
 def build():
     """Draw cml_buf_1 from its generator."""
-    spec = importlib.util.spec_from_file_location("cml_buf_1", GENERATOR)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module.build()
+    return library.draw(next(cell for cell in library.read() if cell.name == "cml_buf_1"))
 
 
 # Wire tracing

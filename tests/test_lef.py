@@ -1,15 +1,12 @@
 """LEF writer."""
 
-import importlib.util
 import re
-from pathlib import Path
 
 import pytest
 
-from cml_slices import lef
+from cml_slices import lef, library
 from cml_slices.drawing import Slice
 
-ROOT = Path(__file__).resolve().parents[1]
 
 
 def pins(text):
@@ -27,10 +24,7 @@ def pins(text):
 
 
 def buffer_lef():
-    spec = importlib.util.spec_from_file_location("cml_buf_1", ROOT / "cells" / "cml_buf_1" / "cml_buf_1.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    drawn = module.build()
+    drawn = library.draw(next(cell for cell in library.read() if cell.name == "cml_buf_1"))
     return lef.cell_lef(drawn, "test")
 
 
