@@ -8,7 +8,6 @@ from cml_slices import lef, library
 from cml_slices.drawing import Slice
 
 
-
 def pins(text):
     """Return {pin: [(layer, (x1, y1, x2, y2)), ...]} from a LEF macro."""
     found = {}
