@@ -9,9 +9,9 @@ export PDK_ROOT ?= /opt/pdk
 
 SOURCES := $(wildcard cml_slices/*.py)
 
-.PHONY: all cells extract benches check test balance signoff datasheets lock clean update-views
+.PHONY: all cells extract characterise views benches check test balance signoff datasheets lock clean update-views
 
-all: cells extract
+all: cells extract characterise views
 
 # Python environment
 $(VENV)/installed: pyproject.toml
@@ -38,10 +38,25 @@ build/site/cml_site.lef: $(SOURCES) | $(VENV)/installed
 # Extracted netlists, redone only for a changed GDS
 extract: $(foreach cell,$(CELLS),build/extracted/$(cell).spice)
 
+# Liberty of each corner, from the extracted cells; each ngspice run has its own folder
+LIBS := $(foreach corner,$(CORNERS),build/lib/$(corner)/cml_slices_$(corner).lib)
+characterise: $(LIBS)
+
+$(LIBS) &: $(foreach cell,$(CELLS),build/extracted/$(cell).spice) $(SOURCES) $(CONFIG) | $(VENV)/installed
+	@echo "== characterising at $(CORNERS)"
+	$(PYTHON) -m cml_slices.characterise --corners $(CORNERS) --out build/lib
+
+# Verilog models, their delays from the typ Liberty
+views: $(foreach cell,$(MODELS),build/verilog/$(cell).v)
+
+$(foreach cell,$(MODELS),build/verilog/$(cell).v) &: build/lib/typ/cml_slices_typ.lib
+	$(PYTHON) -m cml_slices.verilog --lib build/lib/typ/cml_slices_typ.lib --out build/verilog
+
 # Generated bench decks
 benches: $(VENV)/installed
 	$(PYTHON) benches/vce.py
 	$(PYTHON) benches/swing.py
+	$(PYTHON) benches/delay.py
 	$(PYTHON) benches/bias_loads.py
 
 # Tests and sign-off
@@ -71,5 +86,6 @@ clean:
 	rm -rf build
 
 # Copy rebuilt LEF over the committed views
-update-views: $(foreach cell,$(CELLS),$(cell).view) build/site/cml_site.lef
+update-views: $(foreach cell,$(CELLS),$(cell).view) build/site/cml_site.lef $(LIBS)
 	cp build/site/cml_site.lef lib/cml_site.lef
+	$(foreach corner,$(CORNERS),cp build/lib/$(corner)/cml_slices_$(corner).lib lib/;)

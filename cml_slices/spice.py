@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import threading
 import tomllib
 from pathlib import Path
 
@@ -18,6 +19,18 @@ PASSIVE = {"typical": "typ", "wcs": "wcs", "bcs": "bcs"}
 
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|interrupted due to error|Timestep too small|Unable to open", re.M)
+
+
+# ngspice runs at once, for callers that run decks from several threads
+_RUNS = threading.BoundedSemaphore(os.cpu_count() or 1)
+
+
+def limit(count):
+    """Let at most `count` ngspice runs go at once."""
+    global _RUNS
+    if count < 1:
+        raise ValueError("at least one ngspice run must be allowed")
+    _RUNS = threading.BoundedSemaphore(count)
 
 
 class SimulationError(Exception):
@@ -88,19 +101,33 @@ def figures(text):
     return found
 
 
-def run(deck, folder):
-    """Run one deck in its own folder and return its printed figures."""
+def simulate(deck, folder):
+    """Run one deck in its own folder, one thread, and return its log; fail on an ngspice error."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     _startup(folder)
     path = folder / "run.sp"
     path.write_text(deck)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2")
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, env=environment, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice exited {result.returncode} in {folder}")
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    with _RUNS, open(folder / "run.log", "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder, env=environment, stdout=output, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+
+    # Keep the run's CPU seconds beside its log
+    (folder / "run.cpu").write_text(f"{usage.ru_utime + usage.ru_stime:.3f}\n")
+    log = (folder / "run.log").read_text(errors="replace")
+    if process.returncode != 0:
+        raise SimulationError(f"ngspice exited {process.returncode} in {folder}")
+    error = ERROR.search(log)
+    if error:
+        raise SimulationError(f"ngspice failed in {folder}: {error.group(0).strip()}")
+    return log
+
+
+def run(deck, folder):
+    """Run one deck in its own folder and return its printed figures."""
+    log = simulate(deck, folder)
     found = figures(log)
     if not found:
         raise SimulationError(f"ngspice printed no figure in {folder}")

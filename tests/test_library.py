@@ -46,9 +46,10 @@ def test_family_member_is_drawn_by_its_family():
 
 
 def test_make_rules_name_each_cell():
-    text = library.makefile(library.read(CASES / "good.toml"))
+    text = library.makefile(library.read(CASES / "good.toml"), ["typ", "slow"])
     print(text)
     assert "CELLS := cml_buf_1 cml_fill_2" in text
+    assert "CORNERS := typ slow" in text
     assert "cells/cml_fill/cml_fill.py --cell cml_fill_2 --gds build/gds --lef build/lef" in text
     assert "build/extracted/cml_fill_2.spice: build/gds/cml_fill_2.gds" in text
     assert "cp build/lef/cml_fill_2.lef cells/cml_fill/cml_fill_2.lef" in text

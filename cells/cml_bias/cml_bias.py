@@ -5,6 +5,7 @@ import sys
 from cml_slices import rules, template
 from cml_slices.drawing import Slice
 from cml_slices.generate import main
+from cml_slices.logic import Bias
 
 NAME = "cml_bias"
 SITES = 5
@@ -136,8 +137,9 @@ def build():
     return s
 
 
-# Cells this generator draws
+# Cells this generator draws, and their logic
 CELLS = {NAME: build}
+LOGIC = {NAME: Bias(output="VB")}
 
 if __name__ == "__main__":
     sys.exit(main(CELLS))

@@ -5,6 +5,7 @@ import sys
 from cml_slices import template
 from cml_slices.drawing import Slice
 from cml_slices.generate import main
+from cml_slices.logic import Buffer
 
 NAME = "cml_buf_1"
 SITES = 6
@@ -167,8 +168,9 @@ def build():
     return s
 
 
-# Cells this generator draws
+# Cells this generator draws, and their logic
 CELLS = {NAME: build}
+LOGIC = {NAME: Buffer(data="A", output="Y")}
 
 if __name__ == "__main__":
     sys.exit(main(CELLS))
