@@ -17,8 +17,9 @@ LEFT, RIGHT = 3.6, 10.3
 # DATA1 tracks and moved right by SHIFT, so that Q_N and Q can cross the tracks
 # side by side. The clock pair stands mirrored in the lowest row, and the tail
 # in the left column between the pairs, with the resistors beside it.
-# Between two rows of a column the Activ rings are 0.29 to 0.75 um apart, so
-# that their pSD outlines overlap or keep the 0.31 um pSD space.
+# Between two rows of a column the Activ rings are either 0.215 um apart, so
+# that their pSD outlines overlap, or at least 0.86 um, so that the pSD
+# outlines keep their 0.31 um space.
 CLOCK_ROW = 4.0
 PAIR_ROW = 11.54
 TAIL_ROW = 18.465
@@ -101,7 +102,8 @@ def draw(drawn, left, data_clock):
     lower, upper = Half(drawn, left, False), Half(drawn, left, True)
 
     # Data and hold pairs, and their loads
-    q1, q2 = lower.npn(LEFT, PAIR_ROW), upper.npn(LEFT, PAIR_ROW)
+    q1 = lower.npn(LEFT, PAIR_ROW)
+    upper.npn(LEFT, PAIR_ROW)
     q3, q4 = lower.npn(RIGHT, PAIR_ROW), upper.npn(RIGHT, PAIR_ROW)
     r1, r2 = lower.load(), upper.load()
 
@@ -118,8 +120,8 @@ def draw(drawn, left, data_clock):
 
     # Wiring
     wire_inputs(lower, upper, q1)
-    wire_emitters(lower, upper, q1, q2, q5, EMITTER_X, EMITTER_X)
-    wire_emitters(lower, upper, q3, q4, q6, RIGHT, HOLD_X)
+    wire_emitters(lower, upper, q1, q5, EMITTER_X, EMITTER_X)
+    wire_emitters(lower, upper, q3, q6, RIGHT, HOLD_X)
     wire_clock(drawn, left, q5, q6, data_clock)
     wire_outputs(drawn, lower, upper, q1, q3, q4, r1)
     wire_tail(drawn, left, q5, q6, tail, emitter, tie)
@@ -142,7 +144,7 @@ def wire_inputs(lower, upper, q1):
         half.cut("Via2", INPUT_X, p_track)
 
 
-def wire_emitters(lower, upper, lower_device, upper_device, clock_device, crossing, link):
+def wire_emitters(lower, upper, lower_device, clock_device, crossing, link):
     """Join a pair's emitters across the tracks in one column, and down to its clock device's collector in another."""
     axis = lower.axis
     emitter = lower_device["E"]
