@@ -1,51 +1,19 @@
 """Buffer pair balance."""
 
-import klayout.db as db
 import pytest
 
 from conftest import ROOT
 from cml_slices import balance, library
 from cml_slices.drawing import Slice
+from wiring import measure
 
 EXTRACTED = ROOT / "build" / "extracted" / "cml_buf_1.spice"
 PAIRS = [("A", "A_N"), ("Y", "Y_N")]
-
-# Layers a signal wire may use, bottom up
-WIRING = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4"]
 
 
 def build():
     """Draw cml_buf_1 from its generator."""
     return library.draw(next(cell for cell in library.read() if cell.name == "cml_buf_1"))
-
-
-# Wire tracing
-def trace(drawn, net):
-    """Return the shapes of one net's wiring by layer, grown from its pins through metals and vias."""
-    shapes = {name: db.Region(drawn.top.begin_shapes_rec(drawn.layer(name))).merged() for name in WIRING}
-    found = {name: db.Region() for name in WIRING}
-    for pin_net, name, box, _ in drawn.pins:
-        if pin_net == net:
-            found[name] += shapes[name].interacting(db.Region(box.to_itype(drawn.layout.dbu)))
-
-    # Grow across neighbouring layers until nothing is added
-    count = -1
-    while count != sum(region.count() for region in found.values()):
-        count = sum(region.count() for region in found.values())
-        for level, name in enumerate(WIRING):
-            for neighbour in WIRING[max(level - 1, 0):level + 2]:
-                if neighbour != name:
-                    found[name] = (found[name] + shapes[name].interacting(found[neighbour])).merged()
-    return found
-
-
-def measure(drawn, net):
-    """Return a net's Metal3 length in um and its cuts on each via layer."""
-    found = trace(drawn, net)
-    dbu = drawn.layout.dbu
-    metal3 = sum(max(polygon.bbox().width(), polygon.bbox().height()) * dbu for polygon in found["Metal3"].each())
-    cuts = {name: found[name].count() for name in WIRING if name.startswith("Via")}
-    return round(metal3, 3), cuts
 
 
 # The drawn buffer
