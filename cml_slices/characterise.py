@@ -31,8 +31,15 @@ LOAD_SHARES = (0.25, 1.0, 3.0)
 
 # Timeline of a deck: the first edge, and the time each edge is given to settle
 FIRST_EDGE = 100e-12
-SETTLE = 250e-12
+SETTLE = 200e-12
 STEP = 0.5e-12
+
+# A race is judged against a reference run with the same time step, so it takes a longer one.
+# The kit's models need gmin stepping for the operating point at the slow corner, whose cost
+# grows much faster than the deck, so races run in decks of four copies.
+RACE_SETTLE = 200e-12
+RACE_STEP = 1e-12
+RACE_COPIES = 4
 
 # An output switches when it moves by more than this
 LEAST_SWING = 0.1
@@ -200,6 +207,7 @@ def copy_lines(setup, index, copy):
             lines.append(source(setup, rail, index, copy.start, copy.edges))
     for rail in setup.outputs():
         lines.append(f"cload_{node(rail, index)} {node(rail, index)} 0 {copy.load:.6e}")
+
     # Hold a stored state: .ic for a transient's operating point, .nodeset for a plain one
     nodesets, held = [f"v(vb_{index})={VB_NODESET}"], []
     for pair, value in copy.held.items():
@@ -222,7 +230,7 @@ def header(setup, title):
             *(f".include {path}" for path in netlists)]
 
 
-def transient(setup, title, copies, stop, folder):
+def transient(setup, title, copies, stop, folder, step=STEP):
     """Run the copies in one deck and return their waves by copy: outputs, supply and input currents."""
     lines = header(setup, title)
     saved = []
@@ -232,7 +240,7 @@ def transient(setup, title, copies, stop, folder):
         saved += [f"i(vcc_{index})"]
         saved += [f"i(v{node(rail, index)})" for pair in setup.logic.inputs for rail in rails(pair)]
     lines += [".control", "set filetype=ascii", f"save {' '.join(saved)}",
-              f"tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}", f"write waves.raw {' '.join(saved)}", "quit", ".endc", ".end"]
+              f"tran {step:.3e} {stop:.6e} 0 {step:.3e}", f"write waves.raw {' '.join(saved)}", "quit", ".endc", ".end"]
     spice.simulate("\n".join(lines) + "\n", folder)
     vectors = read_raw(Path(folder) / "waves.raw")
     found = []
@@ -279,7 +287,8 @@ def windows(edges, stop):
     found = []
     for at, edge in enumerate(ordered):
         begin = edge.time - edge.ramp / 2 - 1e-12
-        end = ordered[at + 1].time - ordered[at + 1].ramp / 2 - 1e-12 if at + 1 < len(ordered) else stop
+        end = ordered[at + 1].time - ordered[at + 1].ramp / 2 if at + 1 < len(ordered) else stop
+        end -= 1e-12
         found.append((edge, begin, end))
     return found
 
@@ -313,7 +322,7 @@ def grid(loads):
     return [(slew, load) for slew in SLEWS for load in loads]
 
 
-def sequence(pairs, start):
+def sequence(pairs):
     """Return edges at FIRST_EDGE and every SETTLE after, for a list of (pair, new level)."""
     return [(FIRST_EDGE + at * SETTLE, pair, level) for at, (pair, level) in enumerate(pairs)]
 
@@ -338,7 +347,7 @@ def delay_decks(setup, loads):
     for name, start, held, steps in timing_decks(setup.logic):
         copies = []
         for slew, load in grid(loads):
-            edges = [Edge(time, pair, level, slew) for time, pair, level in sequence(steps, start)]
+            edges = [Edge(time, pair, level, slew) for time, pair, level in sequence(steps)]
             copies.append(Copy(dict(start), edges, load, dict(held), f"slew {slew * 1e12:g} ps, load {load * 1e15:.4g} fF"))
         decks.append((name, copies, copies[0].edges[-1].time + SETTLE))
     return decks
@@ -445,7 +454,7 @@ def capacitances(setup, events, loads, pairs=None):
 
 
 # Loads
-def typical_load(setup, capacitance):
+def typical_load(capacitance):
     """Return the typical load of a rail: two inputs of the cell's own size and 10 fF of wire."""
     return FANOUT * capacitance + WIRE_LOAD
 
@@ -466,7 +475,7 @@ def input_capacitance(setup):
         if logic.kind == "flip-flop":
             start[logic.clock] = 0
             held = {logic.output: 0}
-    edges = [Edge(time, pair, level, SLEWS[-1]) for time, pair, level in sequence(steps, start)]
+    edges = [Edge(time, pair, level, SLEWS[-1]) for time, pair, level in sequence(steps)]
     copy = Copy(start, edges, WIRE_LOAD, held, "input capacitance")
     stop = edges[-1].time + SETTLE
     found = measure_decks(setup, [("capacitance", [copy], stop)])
@@ -539,19 +548,22 @@ def races(logic):
     return found
 
 
-def race_copy(logic, race, gap):
+def race_copy(logic, race, gap, first_time):
     """Return a copy that runs a race with the second edge `gap` after the first."""
     clock_level = 0 if logic.kind == "latch" else 1
     levels = {logic.data: race.level, logic.clock: clock_level}
     slews = {logic.data: race.constrained_slew, logic.clock: race.related_slew}
-    first_time = FIRST_EDGE + BRACKET
     edges = [Edge(first_time, race.first, levels[race.first], slews[race.first]),
              Edge(first_time + gap, race.second, levels[race.second], slews[race.second])]
     label = f"{race.kind} of {logic.data} {'rise' if race.level else 'fall'}, gap {gap * 1e12:.4g} ps"
     return Copy(dict(race.start), edges, WIRE_LOAD, dict(race.held), label)
 
 
-RACE_STOP = FIRST_EDGE + 2 * BRACKET + SETTLE
+def race_deck(logic, races, gaps):
+    """Return the copies of one race deck and its stop time, as short as its gaps allow."""
+    first_time = FIRST_EDGE + max(0.0, -min(gaps))
+    copies = [race_copy(logic, race, gap, first_time) for race, gap in zip(races, gaps)]
+    return copies, first_time + max(0.0, max(gaps)) + RACE_SETTLE
 
 
 @dataclass
@@ -596,32 +608,43 @@ def race_outcome(setup, race, copy, waves):
     return Outcome(bool(ended), max(delays), max(glitches))
 
 
+def race_waves(setup, kind, races, gaps, name):
+    """Run races at their gaps in decks of at most RACE_COPIES copies side by side; return (copies, waves)."""
+    decks = [(at, races[at:at + RACE_COPIES], gaps[at:at + RACE_COPIES]) for at in range(0, len(races), RACE_COPIES)]
+
+    def one(deck):
+        at, chunk, spans = deck
+        copies, stop = race_deck(setup.logic, chunk, spans)
+        folder = setup.folder / f"{kind}-{name}-{at // RACE_COPIES + 1}"
+        return copies, transient(setup, f"{kind} {name}", copies, stop, folder, RACE_STEP)
+
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        found = list(pool.map(one, decks))
+    return [copy for copies, _ in found for copy in copies], [wave for _, waves in found for wave in waves]
+
+
 def constraints(setup, kind):
     """Find every setup (or hold) of a sequential cell by bisection and return (race, time) pairs."""
-    logic = setup.logic
-    found = [race for race in races(logic) if race.kind == kind]
-    references, low, high = {}, {}, {}
+    found = [race for race in races(setup.logic) if race.kind == kind]
+    references = []
 
     # Bracket and reference: every race must work at the long gap and fail at the short one
-    copies = [race_copy(logic, race, gap) for race in found for gap in (BRACKET, -BRACKET)]
-    waves = transient(setup, f"{kind} bracket", copies, RACE_STOP, setup.folder / f"{kind}-bracket")
+    copies, waves = race_waves(setup, kind, [race for race in found for _ in (0, 1)], [BRACKET, -BRACKET] * len(found), "bracket")
     for at, race in enumerate(found):
         reference = race_outcome(setup, race, copies[2 * at], waves[2 * at])
         if not reference.ended:
             raise CharacteriseError(f"{setup.name}: the {copies[2 * at].label} does not work")
-        references[at] = reference
+        references.append(reference)
         if race_outcome(setup, race, copies[2 * at + 1], waves[2 * at + 1]).works(reference):
             raise CharacteriseError(f"{setup.name}: the {copies[2 * at + 1].label} still works; the bracket is too narrow")
-        low[at], high[at] = -BRACKET, BRACKET
 
-    # Halve every bracket at once, one deck a step
+    # Halve every bracket at once, one set of decks a step
     def trial(step, gaps):
-        copies = [race_copy(logic, race, gap) for race, gap in zip(found, gaps)]
-        waves = transient(setup, f"{kind} bisection {step}", copies, RACE_STOP, setup.folder / f"{kind}-{step:02d}")
-        return [race_outcome(setup, race, copy, wave).works(references[at])
-                for at, (race, copy, wave) in enumerate(zip(found, copies, waves))]
+        copies, waves = race_waves(setup, kind, found, gaps, f"{step:02d}")
+        return [race_outcome(setup, race, copy, wave).works(reference)
+                for race, copy, wave, reference in zip(found, copies, waves, references)]
 
-    gaps = bisect(trial, [low[at] for at in range(len(found))], [high[at] for at in range(len(found))])
+    gaps = bisect(trial, [-BRACKET] * len(found), [BRACKET] * len(found))
     return list(zip(found, gaps))
 
 
@@ -702,11 +725,11 @@ def characterise(cell, corner_name):
     if logic is not None and logic.kind == "bias":
         result = liberty_file.Cell(name=cell.name, logic=logic, slews=SLEWS, loads=(), constraint_slews=())
         result.leakage = [({}, {}, characterise_bias(cell, corner_name, folder))]
-        return result, 1, cpu_seconds(folder)
+        return result, run_count(folder), cpu_seconds(folder)
     setup = prepare(cell, corner_name)
     print(f"== {cell.name} at {corner_name}: input capacitance", flush=True)
     capacitance = input_capacitance(setup)
-    loads = load_index(typical_load(setup, capacitance))
+    loads = load_index(typical_load(capacitance))
     print(f"== {cell.name} at {corner_name}: loads {', '.join(f'{load * 1e15:.4g}' for load in loads)} fF", flush=True)
 
     # Delays, slews, energies and capacitances; leakage; setup and hold, side by side
@@ -726,8 +749,12 @@ def characterise(cell, corner_name):
         result.leakage = leaked.result()
         if sequential:
             result.arcs += constraint_arcs(setup, found[0].result() + found[1].result())
-    runs = 1 + len(decks) + 1 + 2 * (1 + BISECTIONS) * sequential
-    return result, runs, cpu_seconds(setup.folder)
+    return result, run_count(setup.folder), cpu_seconds(setup.folder)
+
+
+def run_count(folder):
+    """Return the number of ngspice runs under a folder."""
+    return len(list(Path(folder).rglob("run.cpu")))
 
 
 def cpu_seconds(folder):

@@ -59,7 +59,8 @@ def specification(paths=SPECIFICATION):
             raise DatasheetError(f"cannot read {path}: {error.strerror}") from None
         except tomllib.TOMLDecodeError as error:
             raise DatasheetError(f"{path}: {error}") from None
-        corners += [corner["name"] for corner in tables[-1][1].get("corner", [])]
+        # A corner named again, as the configuration does to give its Liberty, is the same corner.
+        corners += [corner["name"] for corner in tables[-1][1].get("corner", []) if corner["name"] not in corners]
     if not corners:
         raise DatasheetError("the specification names no corner")
 

@@ -162,7 +162,8 @@ def lef_pins(path):
 def write(liberty_path, folder):
     """Write the model of every cell with a Verilog view into a folder, and return their paths."""
     parsed = liberty_file.read(liberty_path)
-    source = library.relative(liberty_path) if Path(liberty_path).resolve().is_relative_to(ROOT) else str(liberty_path)
+    resolved = Path(liberty_path).resolve()
+    source = library.relative(resolved) if resolved.is_relative_to(ROOT) else str(liberty_path)
     models = {}
     for cell in library.read():
         if cell.verilog is None:

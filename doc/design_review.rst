@@ -19,12 +19,12 @@ Findings of the first review
      - A single-level tail (cml_buf_1) reached Vce = 2.24 V at 3.465 V and 125 C.
      - high
      - cml_buf_1 has the diode-connected npn13G2 QD in series with its tail collector.
-     - The ``vce_max`` and ``vbc_max`` rows, run by the ``vce`` bench on the extracted cml_buf_1 and cml_bias at 3.135 and 3.465 V, -40 and 125 C, typ and slow, in ``signoff run signoff/cml.toml``.
+     - The ``vce_max`` and ``vbc_max`` rows, run by the ``vce`` bench on the extracted cml_buf_1, cml_latch_1, cml_dff_1 and cml_bias at 3.135 and 3.465 V, -40 and 125 C, typ and slow, in ``signoff run signoff/cml.toml``.
    * - 2
      - A two-level tail reached 1.47 to 1.50 V with a 0.4 V emitter drop.
      - high
      - Every tail's emitter resistor drops 0.5 V (rppd 1 by 1.665 um at 1 mA); every follower sink has at least 1 mA.
-     - The same ``vce`` bench for the cells built so far. Two-level cells and follower sinks are open until the latch (step 2) and the level shifter (step 6).
+     - The same ``vce`` bench, which drives the two-level cml_latch_1 and cml_dff_1 with a 10 GHz L2 clock. Follower sinks are open until the level shifter (step 6).
    * - 3
      - An output pair on one track pair cannot be strapped to the next slice's input pair on another.
      - high
@@ -49,17 +49,17 @@ Findings of the first review
      - CI would take about 250 CPU minutes.
      - high
      - The budget is in CPU minutes; every bench result is made once a CI run.
-     - Each landing's closing note gives CI's wall time and CPU minutes.
+     - Each landing's closing note gives CI's wall time and CPU minutes. ``python -m cml_slices.characterise`` (``make characterise``) prints the run count and the ngspice CPU minutes of each cell at each corner, and one deck holds the nine points of an arc.
    * - 8
      - A halved delay hides inside 5% or 2 ps.
      - medium
      - The faults halve the largest-load clock-to-Q delay of cml_dff_1.
-     - Open: the ``liberty_half_delay`` and ``datasheet_half_delay`` faults (steps 2 and 4).
+     - The ``liberty_half_delay`` fault of ``signoff/cml.toml`` halves every clock-to-Q delay entry of cml_dff_1 in ``lib/cml_slices_typ.lib`` and must fail ``arcs:cml_dff_1`` in ``signoff run``; ``tests/faults/liberty_half_delay.py``, which writes the patch, refuses an entry at or under 4 ps. Open: ``datasheet_half_delay`` (step 4).
    * - 9
      - Faults rerun whole checks.
      - medium
      - Each fault names its item.
-     - Open: the first faults (step 2).
+     - The ``latch_swap_clock_data`` and ``liberty_half_delay`` faults name their items, ``logic:cml_latch_1`` and ``arcs:cml_dff_1``, so ``signoff run`` plants each in one cell.
    * - 10
      - The PRBS block feeds an L1 output into an L2 input and can lock at zero.
      - medium
@@ -69,7 +69,7 @@ Findings of the first review
      - Liberty delays at the differential crossing disagree with sign-off.
      - medium
      - Each output pin is characterised at its own thresholds.
-     - Open: the characteriser (step 2).
+     - ``cml_slices/characterise.py`` times each output rail alone at 50 % of its own swing, and the ``arcs`` check of ``signoff run`` simulates each table again at its own thresholds. The differential crossing stays for the ``delay`` bench and the datasheets.
    * - 12
      - Maximum toggle rate is undefined for combinational cells.
      - medium

@@ -86,7 +86,7 @@ def test_race_works_within_push_out_and_glitch(outcome, works):
 def test_latch_closes_on_the_falling_clock_and_flip_flop_on_the_rising():
     for logic, level in ((Latch(), 0), (FlipFlop(), 1)):
         race = next(race for race in characterise.races(logic) if race.kind == "setup")
-        copy = characterise.race_copy(logic, race, 5e-12)
+        copy = characterise.race_copy(logic, race, 5e-12, characterise.FIRST_EDGE)
         clock = next(edge for edge in copy.edges if edge.pair == "CK")
         data = next(edge for edge in copy.edges if edge.pair == "D")
         print(logic.kind, "clock to", clock.level, "at", clock.time, "data at", data.time)
@@ -129,8 +129,18 @@ def test_bisection_with_a_short_trial_fails():
 
 # Load index
 def test_loads_lie_about_the_typical_load():
-    typical = characterise.typical_load(None, 9.75e-15)
+    typical = characterise.typical_load(9.75e-15)
     loads = characterise.load_index(typical)
     print("typical", typical, "loads", loads)
     assert typical == pytest.approx(29.5e-15)
     assert loads[1] == pytest.approx(29.5e-15) and loads[0] < loads[1] < loads[2]
+
+
+# Windows about each edge
+def test_each_window_ends_inside_the_run_and_before_the_next_ramp():
+    edges = [Edge(300e-12, "A", 0, 40e-12), Edge(100e-12, "A", 1, 5e-12)]
+    found = characterise.windows(edges, 500e-12)
+    print([(edge.time, begin, end) for edge, begin, end in found])
+    assert [edge.time for edge, _, _ in found] == [100e-12, 300e-12]
+    assert found[0][2] < 300e-12 - edges[0].ramp / 2
+    assert found[1][1] < 300e-12 - edges[0].ramp / 2 and found[1][2] < 500e-12

@@ -35,7 +35,8 @@ def ramp(name, node, start, end, at):
 
 def test_setup_agrees_with_a_sweep_of_the_gap(tmp_path, ngspice):
     # The sweep holds one copy a gap, each closing CK a little later after D rises, and finds by
-    # interpolation where the D to Q delay has grown by 10 % over the copy with the longest gap.
+    # interpolation where the later of the Q and Q_N delays has grown by 10 % over the copy with
+    # the longest gap. ngspice's meas reads the waves, not the characteriser's code.
     stated = stated_setup()
     gaps = [stated * (-0.5 + 3.0 * k / (COPIES - 1)) for k in range(COPIES)] + [100e-12]
     corner = spice.corners()["typ"]
@@ -53,10 +54,15 @@ def test_setup_agrees_with_a_sweep_of_the_gap(tmp_path, ngspice):
                   f"cq{k} q{k} 0 10f", f"cqn{k} qn{k} 0 10f", f".nodeset v(b{k})=1.45"]
     lines += [".control", f"tran 0.5p {STOP:.3e} 0 0.5p"]
     for k in range(len(gaps)):
+        # Q rises and Q_N falls; the later of the two crossings times the copy.
         lines += [f"meas tran low{k} find v(q{k}) at={DATA_AT - 20e-12:.4e}", f"meas tran high{k} find v(q{k}) at={STOP:.4e}",
-                  f"print high{k} low{k}", f"if high{k} - low{k} > 0.15",
+                  f"meas tran nhigh{k} find v(qn{k}) at={DATA_AT - 20e-12:.4e}", f"meas tran nlow{k} find v(qn{k}) at={STOP:.4e}",
+                  f"let moved{k} = high{k} - low{k}", f"if nhigh{k} - nlow{k} < moved{k}", f"  let moved{k} = nhigh{k} - nlow{k}", "end",
+                  f"print moved{k}", f"if moved{k} > 0.15",
                   f"  let mid{k} = (low{k} + high{k}) / 2", f"  meas tran cross{k} when v(q{k})=$&mid{k} rise=1",
-                  f"  let delay{k} = cross{k} - {DATA_AT:.4e}", f"  print delay{k}", "end"]
+                  f"  let nmid{k} = (nlow{k} + nhigh{k}) / 2", f"  meas tran ncross{k} when v(qn{k})=$&nmid{k} fall=1",
+                  f"  let later{k} = cross{k}", f"  if ncross{k} > cross{k}", f"    let later{k} = ncross{k}", "  end",
+                  f"  let delay{k} = later{k} - {DATA_AT:.4e}", f"  print delay{k}", "end"]
     lines += ["quit", ".endc", ".end"]
     figures = spice.figures(spice.simulate("\n".join(lines) + "\n", tmp_path))
 
@@ -66,7 +72,7 @@ def test_setup_agrees_with_a_sweep_of_the_gap(tmp_path, ngspice):
     found = None
     for k in range(COPIES - 1, 0, -1):
         late, early = figures.get(f"delay{k}"), figures.get(f"delay{k - 1}")
-        stored = figures[f"high{k - 1}"] - figures[f"low{k - 1}"] > 0.15
+        stored = figures[f"moved{k - 1}"] > 0.15
         if late is not None and late <= limit and (early is None or early > limit or not stored):
             if early is None or not stored:
                 found = gaps[k]

@@ -34,7 +34,7 @@ def specify(path):
 def test_each_delay_is_the_middle_entry_of_its_table(cell, typical):
     found = verilog.cell_of(typical, cell.name)
     delays, limits = specify(cell.verilog)
-    print(cell.name, len(delays), "delays,", len(limits), "limits")
+    print(cell.name, len(delays), "delays,", len(limits), "limits, each to the 1 fs that the model prints")
     assert delays, f"{cell.name}'s model has no specify delay"
     for name, pin in verilog.pins_of(found).items():
         for timing in verilog.groups(pin, "timing"):
@@ -45,10 +45,10 @@ def test_each_delay_is_the_middle_entry_of_its_table(cell, typical):
                 largest = max(verilog.table(timing, f"{way}_constraint").max() for way in ("rise", "fall"))
                 edge = "posedge" if edge == "rising" else "negedge"
                 stated = limits[(related, name, edge)][0 if check == "setup" else 1]
-                assert stated == pytest.approx(largest, abs=0.0005)
+                assert stated == pytest.approx(largest, abs=0.001)
             else:
                 rise, fall = (verilog.table(timing, f"cell_{way}")[1, 1] for way in ("rise", "fall"))
-                assert delays[(related, name)] == pytest.approx((rise, fall), abs=0.0005)
+                assert delays[(related, name)] == pytest.approx((rise, fall), abs=0.001)
 
 
 @pytest.mark.parametrize("logic, words", [

@@ -36,6 +36,7 @@ MIM_LEFT, MIM_BOTTOM, MIM_RIGHT, MIM_TOP = 0.71, 2.72, 11.29, 26.54
 def build():
     """Draw cml_bias."""
     s = Slice(NAME, SITES, ports=PORTS)
+    s.directions = {"VB": "OUTPUT"}
 
     # Devices
     amplifier = s.npn(COLUMN, AMPLIFIER_ROW)

@@ -1,6 +1,6 @@
 # placeable-cml-slices
 
-placeable-cml-slices is a kit of series-gated current-mode logic cells on the npn13G2 SiGe HBT of IHP SG13G2. Every cell is a full-custom slice 30.24 um high and a whole number of 2.40 um `CmlSite` sites wide, so you can abut slices by hand into stacks or place them in rows. Each cell comes with its SPICE schematic, layout generator, block LEF, Verilog model and datasheet.
+placeable-cml-slices is a kit of series-gated current-mode logic cells on the npn13G2 SiGe HBT of IHP SG13G2. Every cell is a full-custom slice 30.24 um high and a whole number of 2.40 um `CmlSite` sites wide, so you can abut slices by hand into stacks or place them in rows. Each cell comes with its SPICE schematic, layout generator, block LEF, Verilog model and datasheet, and the library has Liberty at each corner.
 
 ## Cells
 
@@ -10,6 +10,8 @@ placeable-cml-slices is a kit of series-gated current-mode logic cells on the np
 | cml_bias | VB for up to 64 unit tails of 1 mA, held by a loop around a beta helper, with MIM decoupling | VCC VEE VB | 5 | 362.9 |
 | cml_term50 | 50 ohm termination of each rail of a pair to VCC | P P_N VCC VEE VB | 3 | 217.7 |
 | cml_buf_1 | CML buffer, L1 in, L1 out, one unit tail | A A_N Y Y_N VCC VEE VB | 6 | 435.5 |
+| cml_latch_1 | series-gated D latch, transparent while CK is high, one unit tail | D D_N CK CK_N Q Q_N VCC VEE VB | 6 | 435.5 |
+| cml_dff_1 | master-slave D flip-flop on the rising edge of CK, two unit tails | D D_N CK CK_N Q Q_N VCC VEE VB | 12 | 870.9 |
 
 Signals are differential pairs (`A` and `A_N`). You run the library from one supply, VCC = 3.3 V (3.135 to 3.465 V), with VEE at 0 V. Each cell's datasheet, `cells/FAMILY/FAMILY.rst`, gives its figures and the run they came from.
 
@@ -46,6 +48,8 @@ Beyond the rails and the VB track, a slice blocks these upper layers. Metal1 to 
 |---|---|---|---|
 | every slice | 0.70 um via pads of its rail taps, at y = 0.65 to 1.35 and 28.89 to 29.59 | the same pads | the rails |
 | cml_buf_1 | also the VB via pad, x = 8.45 to 8.75, y = 3.95 to 4.45 | the same pads | the rails |
+| cml_latch_1 | also the VB via pad, x = 6.45 to 6.75, y = 3.95 to 4.45 | the same pads | the rails |
+| cml_dff_1 | also two VB via pads, x = 6.45 to 6.75 and 20.85 to 21.15, y = 3.95 to 4.45 | the same pads | the rails |
 | cml_bias | also the pads of its VB via stacks | the MIM bottom plate (VB), x = 0.11 to 11.89, y = 2.12 to 27.14 | the MIM top plate (VEE), x = 0.96 to 11.04, y = 2.00 to 26.60 |
 
 No horizontal Metal5 or TopMetal1 wire crosses cml_bias, so you place a bias slice at the end of a row.
@@ -56,8 +60,8 @@ You need a machine with the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`)
 
 | Command | What it does | Time |
 |---|---|---|
-| `make` | installs `.venv`, draws every slice and extracts it | 124 s |
-| `make check` | after `make`: runs the project's tests, one line a test, and the pair-balance check, then `signoff run signoff/cml.toml` | 185 s |
+| `make` | installs `.venv`, draws every slice, extracts it, characterises the library at each corner and writes the Verilog models | TIME_MAKE |
+| `make check` | after `make`: runs the project's tests, one line a test, and the pair-balance check, then `signoff run signoff/cml.toml` | TIME_CHECK |
 
 Each GDS, LEF and extracted netlist is a make target of its own, so `make` redraws a slice only when its generator or a module of `cml_slices` changed, and extracts a slice only when its GDS changed. A GDS that you delete is drawn again.
 
@@ -66,6 +70,8 @@ Each GDS, LEF and extracted netlist is a make target of its own, so `make` redra
 | `build/gds/CELL.gds` | each slice's layout |
 | `build/lef/CELL.lef`, `build/site/cml_site.lef` | the rebuilt LEF of each slice and of the site |
 | `build/extracted/CELL.spice` | each slice's extracted netlist; `build/signoff/extract/CELL/` holds its extraction logs |
+| `build/lib/CORNER/cml_slices_CORNER.lib` | the rebuilt Liberty of each corner; `build/characterise/CORNER/CELL/` holds one folder for each ngspice run, with its deck, log and CPU seconds |
+| `build/verilog/CELL.v` | the rebuilt Verilog models |
 | `build/signoff/cml/report.json` | the verdict, checks and figures of the last sign-off run; `spec/values.csv` beside it holds every figure at every corner |
 | `cells/FAMILY/FAMILY.rst` | the datasheets, whose figure tables `make datasheets` fills from a sign-off run |
 
@@ -75,8 +81,8 @@ Three more targets keep the committed generated files current. Each generated fi
 
 | Command | When you run it |
 |---|---|
-| `make update-views` | after you change a generator: copies the rebuilt LEF files over the committed ones |
-| `make benches` | after you add a cell or change a fixture: writes `benches/vce.sp`, `benches/swing.sp` and `benches/tails63.inc` |
+| `make update-views` | after you change a generator, a schematic or the characteriser: copies the rebuilt LEF, Liberty and Verilog files over the committed ones |
+| `make benches` | after you add a cell or change a fixture: writes `benches/vce.sp`, `benches/swing.sp`, `benches/delay.sp` and `benches/tails63.inc` |
 | `make datasheets` | after `make check` on a committed tree: fills each datasheet's figure table from `build/signoff/cml`, or writes none |
 
 `make datasheets` refuses a run that lacks `report.json`, a figure of a listed row, or a corner of the specification, and a run whose inputs differ from the commit you are on. It stamps each table with the signoff version and the commit of the run.
@@ -87,11 +93,28 @@ The Makefile, the bench generators, the datasheet tool and the tests all take th
 
 | What | Where |
 |---|---|
-| its folder | `cells/FAMILY/`: the generator `FAMILY.py`, which lists the cells it draws in `CELLS`, and for each cell its schematic `CELL.spice`, its Verilog model `CELL.v` and its LEF `CELL.lef`, with the datasheet `FAMILY.rst` |
+| its folder | `cells/FAMILY/`: the generator `FAMILY.py`, which lists the cells it draws in `CELLS` and the logic of each in `LOGIC`, and for each cell its schematic `CELL.spice` and the generated LEF `CELL.lef` and Verilog model `CELL.v`, with the datasheet `FAMILY.rst` |
 | its `[[cell]]` block | `signoff/cml.toml`, with the cell's name added to `[library].cells` |
 | its fixture | `benches/fixtures/CELL.sp`, for a cell with outputs |
 
-A family with several drives, such as cml_latch_1 and cml_latch_4, is one generator that takes the drive as a parameter, as `cells/cml_fill/cml_fill.py` takes the width. A datasheet names the specification rows it shows in a comment line `.. figures: ROW ROW ...` just before its figure block. After you add the files, run `make update-views` to write the LEF and `make benches` to put the fixture into the vce and swing benches, and commit both.
+A family with several members is one generator that takes the member as a parameter, as `cells/cml_fill/cml_fill.py` takes the width. `LOGIC` gives a cell's kind from `cml_slices/logic.py` (Buffer, Latch, FlipFlop or Bias) with its pair names; the characteriser and the Verilog generator read it. A datasheet names the specification rows it shows in a comment line `.. figures: ROW ROW ...` just before its figure block. After you add the files, run `make update-views` to write the LEF, Liberty and Verilog, and `make benches` to put the fixture into the vce, swing and delay benches, and commit them.
+
+## Liberty and Verilog
+
+`make characterise` simulates every cell with logic on the netlist that `signoff extract` wrote, at each corner of the specification, and writes one Liberty file a corner. Each ngspice run has its own folder and one thread, and the runs share the machine's cores. The committed `lib/cml_slices_typ.lib` and `lib/cml_slices_slow.lib` are what sign-off judges, and its `rebuilt` check holds them to the rebuilt ones within 1 %.
+
+| Entry | How the characteriser finds it |
+|---|---|
+| units | ps, fF, fJ, uW; thresholds at 50 % of each pin's own swing, slews between its 20 % and 80 % points |
+| input drive | a straight ramp between the `levels` of `signoff/cml.toml`: L1 inputs from VCC - 0.3 V to VCC, L2 inputs from VCC - 1.15 V to VCC - 0.85 V |
+| delay and slew tables | on each output rail alone, at its own thresholds; 3 input slews (5, 15 and 40 ps) by 3 loads a rail (a quarter of, once and three times the typical load of two inputs of the cell's own size and 10 fF). One deck holds the nine points of an arc as nine copies of the cell, each with its own cml_bias |
+| setup and hold | 2 by 2 tables over clock and data slews of 5 and 40 ps, by bisection of the gap between the data and clock edges from +-100 ps in 12 steps (0.05 ps), all points and both data edges at once in decks of four copies. A gap works when both rails end right, a switching rail's delay is at most 10 % over its delay with a 100 ps gap, and a standing rail moves by no more than 10 % of the swing beyond what it moves with that gap |
+| pin capacitance | the charge that an input rail's source gives over one edge, over the rail's swing, at the 40 ps slew and the lightest load |
+| energy | an output rail's rise_power and fall_power from each input: the supply energy of the edge beyond the standing current, less half of C VCC^2 for each switching rail's load, shared by the switching rails. A clock or data rail of a latch or flip-flop also has its own energy for edges that leave the outputs standing |
+| leakage | the supply power of each input state, which for a CML cell is its tail current times VCC. The bias slice of each copy has a supply of its own, so that the figure is the cell's alone; cml_bias has a Liberty cell that gives its own supply power |
+| functions | name both rails of each pair, as `(A & !A_N)`; the latch and flip-flop keep their state in a `latch` or `ff` group |
+
+`make views` writes every Verilog model. A logic cell's model is zero-delay in function, and its `specify` block takes each delay from the middle point of the typ table and each `$setuphold` from the largest entries of its typ tables. A cell with no logic gets a model of its ports.
 
 ## Sign-off
 
