@@ -22,11 +22,7 @@ def pairs(blocks, subcircuits, cells):
         logic = library.logic(cells[name])
         if logic is None or not hasattr(logic, "output"):
             continue
-        _, instances = vce.parse_netlist(blocks[name], f"benches/fixtures/{name}.sp")
-        tests = [instance for instance in instances if instance.name.lower().endswith("_dut")]
-        if len(tests) != 1:
-            raise vce.NetlistError(f"fixture {name} needs one instance named x..._dut, found {len(tests)}")
-        under = tests[0]
+        under = vce.under_test(name, blocks[name])
         ports = [port.lower() for port in subcircuits[name.lower()].ports]
 
         def nets(pair):
@@ -81,12 +77,7 @@ def measures(name, inputs, outputs, clocked):
 
 def deck(subcircuits=None, blocks=None, config=library.CONFIG):
     """Return the text of benches/delay.sp."""
-    subcircuits = subcircuits if subcircuits is not None else vce.read_cells(config)
-    blocks = blocks if blocks is not None else vce.fixtures(config=config)
-    cells = {cell.name: cell for cell in library.read(config)}
-    if not blocks:
-        raise vce.NetlistError("no cell has a fixture")
-    body, _ = vce.fixture_instances(blocks, subcircuits)
+    subcircuits, blocks, cells, body = vce.bench_parts(subcircuits, blocks, config)
     timed = pairs(blocks, subcircuits, cells)
     if not timed:
         raise vce.NetlistError("no logic cell has a fixture")

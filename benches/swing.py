@@ -25,13 +25,7 @@ def rails(blocks, subcircuits, cells):
     """Return every output rail of every cell under test, as nets of the deck."""
     found = []
     for name in blocks:
-        _, instances = vce.parse_netlist(blocks[name], f"benches/fixtures/{name}.sp")
-        tests = [instance for instance in instances if instance.name.lower().endswith("_dut")]
-        if len(tests) != 1:
-            raise vce.NetlistError(f"fixture {name} needs one instance named x..._dut, found {len(tests)}")
-        under = tests[0]
-        if under.model.lower() != name.lower():
-            raise vce.NetlistError(f"fixture {name}: {under.name} is a {under.model}, not a {name}")
+        under = vce.under_test(name, blocks[name])
         ports = [port.lower() for port in subcircuits[name.lower()].ports]
         pins = outputs(cells[name].lef)
         if not pins:
@@ -45,12 +39,7 @@ def rails(blocks, subcircuits, cells):
 
 def deck(subcircuits=None, blocks=None, config=library.CONFIG):
     """Return the text of benches/swing.sp."""
-    subcircuits = subcircuits if subcircuits is not None else vce.read_cells(config)
-    blocks = blocks if blocks is not None else vce.fixtures(config=config)
-    cells = {cell.name: cell for cell in library.read(config)}
-    if not blocks:
-        raise vce.NetlistError("no cell has a fixture")
-    body, _ = vce.fixture_instances(blocks, subcircuits)
+    subcircuits, blocks, cells, body = vce.bench_parts(subcircuits, blocks, config)
     measured = rails(blocks, subcircuits, cells)
 
     head = [

@@ -256,6 +256,28 @@ def fixture_instances(blocks, subcircuits):
     return body, instances
 
 
+def under_test(name, block):
+    """Return the instance of a fixture block that is the cell under test, named x..._dut."""
+    _, instances = parse_netlist(block, f"benches/fixtures/{name}.sp")
+    tests = [instance for instance in instances if instance.name.lower().endswith("_dut")]
+    if len(tests) != 1:
+        raise NetlistError(f"fixture {name} needs one instance named x..._dut, found {len(tests)}")
+    if tests[0].model.lower() != name.lower():
+        raise NetlistError(f"fixture {name}: {tests[0].name} is a {tests[0].model}, not a {name}")
+    return tests[0]
+
+
+def bench_parts(subcircuits=None, blocks=None, config=library.CONFIG):
+    """Return the schematics, the fixture blocks, the library's cells by name and the deck's body."""
+    subcircuits = subcircuits if subcircuits is not None else read_cells(config)
+    blocks = blocks if blocks is not None else fixtures(config=config)
+    cells = {cell.name: cell for cell in library.read(config)}
+    if not blocks:
+        raise NetlistError("no cell has a fixture")
+    body, _ = fixture_instances(blocks, subcircuits)
+    return subcircuits, blocks, cells, body
+
+
 def deck(subcircuits=None, blocks=None):
     """Return the text of benches/vce.sp."""
     subcircuits = subcircuits if subcircuits is not None else read_cells()

@@ -264,3 +264,31 @@ def wire_loads(drawn, left, r1, r2):
         drawn.box("Metal1", x - END, head.bottom, head.left + 0.1, head.top)
         drawn.cut("Via1", x, head.center().y)
     drawn.box("Metal2", x - HALF, r1["bottom"].center().y - END, x + HALF, pad.bottom + 0.1)
+
+
+def pins(drawn, first, last, data="D", clock="CK", output="Q"):
+    """Draw a clocked slice's pins from the drops of its first and last latch.
+
+    The data pair runs on DATA1 from the left side to just past the first latch's input drops,
+    the clock pair on CLOCK across the whole slice, and the output pair on DATA1 from just before
+    the last latch's output drops to the right side."""
+    left_side = template.SIDE_KEEPOUT
+    right_side = drawn.width - template.SIDE_KEEPOUT
+
+    # Input pins over their whole Metal3 runs, to just past the later drop
+    inner = max(first["D"], first["D_N"]) + 0.25
+    for net, polarity in ((data, "P"), (data + "_N", "N")):
+        y = template.track("DATA1", polarity)
+        drawn.pin(net, "Metal3", left_side, y - 0.1, inner, y + 0.1)
+
+    # Clock pins across the whole slice
+    for net, polarity in ((clock, "P"), (clock + "_N", "N")):
+        y = template.track("CLOCK", polarity)
+        drawn.pin(net, "Metal3", left_side, y - 0.1, right_side, y + 0.1)
+
+    # Output pins over their whole Metal3 runs, from just before the earlier drop
+    inner = min(last["Q"], last["Q_N"]) - 0.25
+    for net, polarity in ((output, "P"), (output + "_N", "N")):
+        y = template.track("DATA1", polarity)
+        drawn.pin(net, "Metal3", inner, y - 0.1, right_side, y + 0.1)
+

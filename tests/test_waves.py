@@ -8,24 +8,25 @@ import pytest
 
 from cml_slices.waves import MeasureError, charge, crossing, read_raw, value_at, worst
 
+# Cases in ngspice's ASCII raw format, named .txt since the repository keeps no .raw file
 CASES = Path(__file__).resolve().parent / "cases" / "waves"
 
 
 # Raw files
 def test_raw_file_is_read():
-    vectors = read_raw(CASES / "good.raw")
+    vectors = read_raw(CASES / "good.txt")
     print({name: values.tolist() for name, values in vectors.items()})
     assert list(vectors) == ["time", "v(a)", "i(v1)"]
     assert vectors["v(a)"].tolist() == [0.0, 0.5, 1.0]
 
 
 @pytest.mark.parametrize("case, message", [
-    ("missing.raw", "no raw file"),
-    ("short.raw", "numbers for 3 points"),
-    ("letter.raw", "not a number"),
-    ("no_count.raw", "no variable or point count"),
-    ("complex.raw", "only real data"),
-    ("binary.raw", "not an ASCII raw file|garbled header"),
+    ("missing.txt", "no raw file"),
+    ("short.txt", "numbers for 3 points"),
+    ("letter.txt", "not a number"),
+    ("no_count.txt", "no variable or point count"),
+    ("complex.txt", "only real data"),
+    ("binary.txt", "not an ASCII raw file|garbled header"),
 ])
 def test_bad_raw_file_fails(case, message):
     with pytest.raises(MeasureError, match=message) as error:

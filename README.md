@@ -114,6 +114,8 @@ A family with several members is one generator that takes the member as a parame
 | leakage | the supply power of each input state, which for a CML cell is its tail current times VCC. The bias slice of each copy has a supply of its own, so that the figure is the cell's alone; cml_bias has a Liberty cell that gives its own supply power |
 | functions | name both rails of each pair, as `(A & !A_N)`; the latch and flip-flop keep their state in a `latch` or `ff` group |
 
+A CML cell's output energies come out negative: its loads swing 0.3 V, while Liberty's readers add back half of C VCC^2 for each switching rail, as the table takes out. The sum is the supply energy that the edge costs.
+
 `make views` writes every Verilog model. A logic cell's model is zero-delay in function, and its `specify` block takes each delay from the middle point of the typ table and each `$setuphold` from the largest entries of its typ tables. A cell with no logic gets a model of its ports.
 
 ## Sign-off
