@@ -60,8 +60,8 @@ You need a machine with the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`)
 
 | Command | What it does | Time |
 |---|---|---|
-| `make` | installs `.venv`, draws every slice, extracts it, characterises the library at each corner and writes the Verilog models | TIME_MAKE |
-| `make check` | after `make`: runs the project's tests, one line a test, and the pair-balance check, then `signoff run signoff/cml.toml` | TIME_CHECK |
+| `make` | installs `.venv`, draws every slice, extracts it, characterises the library at each corner and writes the Verilog models | 234 s |
+| `make check` | after `make`: runs the project's tests, one line a test, and the pair-balance check, then `signoff run signoff/cml.toml` | 299 s |
 
 Each GDS, LEF and extracted netlist is a make target of its own, so `make` redraws a slice only when its generator or a module of `cml_slices` changed, and extracts a slice only when its GDS changed. A GDS that you delete is drawn again.
 
