@@ -56,7 +56,7 @@ No horizontal Metal5 or TopMetal1 wire crosses cml_bias, so you place a bias sli
 
 ## Build and test
 
-You need a machine with the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice, Magic, Netgen, KLayout, the `signoff` command and Python 3.11. Two commands do all the set-up, including the Python environment in `.venv`. The times are those of one run of each on an 8-core machine, in a fresh clone of the repository.
+You need a machine with the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice, Magic, Netgen, KLayout, the `signoff` command and Python 3.11. Two commands do all the set-up, including the Python environment in `.venv`. The times are those of `.ci/run` on commit 8298730, which ran each in turn in a fresh clone of the repository on an 8-core machine.
 
 | Command | What it does | Time |
 |---|---|---|
