@@ -20,7 +20,8 @@ def pairs(blocks, subcircuits, cells):
     found = []
     for name in blocks:
         logic = library.logic(cells[name])
-        if logic is None or not hasattr(logic, "output"):
+        # A cell with no input pair, as the bias slice, has nothing to time.
+        if logic is None or not logic.inputs:
             continue
         under = vce.under_test(name, blocks[name])
         ports = [port.lower() for port in subcircuits[name.lower()].ports]
@@ -35,7 +36,7 @@ def pairs(blocks, subcircuits, cells):
 
         # A clocked cell's output moves at the clock's rising crossing, any other's at its data's.
         timing = getattr(logic, "clock", None) or logic.data
-        found.append((name, nets(timing), nets(logic.output), hasattr(logic, "clock")))
+        found.append((name, nets(timing), nets(logic.output), logic.kind in ("latch", "flip-flop")))
     return found
 
 

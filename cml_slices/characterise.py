@@ -298,11 +298,14 @@ class Event:
     """An edge of one copy with what followed: switches, supply energy and input charges."""
 
     edge: Edge
-    slew: float
     load: float
     switches: list
     energy: float
     charges: dict
+
+    @property
+    def slew(self):
+        return self.edge.slew
 
 
 def events(setup, copy, waves, stop):
@@ -312,7 +315,7 @@ def events(setup, copy, waves, stop):
         switches = [moved for rail in setup.outputs() if (moved := switch(waves, rail, begin, end, edge.time))]
         energy = -setup.vdd * charge(waves["time"], waves["supply"], begin, end)
         charges = {rail: charge(waves["time"], waves["i:" + rail], begin, end) for rail in rails(edge.pair)}
-        found.append(Event(edge, edge.slew, copy.load, switches, energy, charges))
+        found.append(Event(edge, copy.load, switches, energy, charges))
     return found
 
 

@@ -25,7 +25,8 @@ ENERGY_TABLE = "energy_template"
 ENERGY_SLEW = "energy_slew_template"
 CONSTRAINT = "constraint_template"
 
-PROCESS = {"tt": 1.0, "ss": 1.0, "ff": 1.0}
+# The process scale of operating_conditions; the corners differ by their models, not by it
+PROCESS = 1.0
 
 
 class LibertyError(Exception):
@@ -90,7 +91,7 @@ def _table(kind, template, index_1, index_2, values, scale, index_scale=(TIME, C
     return group
 
 
-def _when(start, held):
+def _when(start):
     """Return a Liberty condition for a state of the input pairs."""
     terms = []
     for pair, value in start.items():
@@ -135,7 +136,7 @@ def cell_group(cell, area):
     group["cell_leakage_power"] = round(float(np.mean([watts for _, _, watts in cell.leakage])) / POWER, 6)
     for start, held, watts in cell.leakage:
         leakage = Group("leakage_power", [])
-        leakage["when"] = _text(_when(start, held))
+        leakage["when"] = _text(_when(start))
         leakage["value"] = round(watts / POWER, 6)
         group.groups.append(leakage)
 
@@ -229,7 +230,7 @@ def library_group(cells, corner, areas):
     group["pulling_resistance_unit"] = _text("1kohm")
     group["leakage_power_unit"] = _text("1uW")
     group.attributes.append(Attribute("capacitive_load_unit", [1, "ff"]))
-    group["nom_process"] = PROCESS.get(corner.get("process", "tt"), 1.0)
+    group["nom_process"] = PROCESS
     group["nom_voltage"] = vdd
     group["nom_temperature"] = temperature
     for stem, percent in THRESHOLDS.items():
@@ -240,7 +241,7 @@ def library_group(cells, corner, areas):
     group.attributes.append(Attribute("voltage_map", ["VCC", vdd]))
     group.attributes.append(Attribute("voltage_map", ["VEE", 0]))
     conditions = Group("operating_conditions", [corner["name"]])
-    conditions["process"] = PROCESS.get(corner.get("process", "tt"), 1.0)
+    conditions["process"] = PROCESS
     conditions["voltage"] = vdd
     conditions["temperature"] = temperature
     group.groups.append(conditions)

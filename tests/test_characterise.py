@@ -53,7 +53,7 @@ def test_rc_delay_and_slew_by_hand(tmp_path, ngspice):
 
 # Tables: the worst event at each point
 def event(delay, slew=5e-12, load=1e-15):
-    return Event(Edge(0, "A", 1, slew), slew, load, [Switch("Y", True, delay, 1e-12)], 0.0, {})
+    return Event(Edge(0, "A", 1, slew), load, [Switch("Y", True, delay, 1e-12)], 0.0, {})
 
 
 @pytest.mark.parametrize("delays", [(2e-12, 3e-12), (3e-12, 2e-12)])

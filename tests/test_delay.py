@@ -79,3 +79,12 @@ def test_a_fixture_with_no_cell_under_test_fails():
 
 def test_committed_deck_is_current():
     assert (ROOT / "benches" / "delay.sp").read_text() == delay.deck(), "run make benches"
+
+
+def test_a_cell_with_no_input_pair_is_not_timed():
+    # The bias slice drives VB and takes no pair, so a fixture of it gives nothing to time.
+    subcircuits = vce.read_cells()
+    cells = {cell.name: cell for cell in library.read()}
+    found = delay.pairs({"cml_bias": "xbias_dut vcc 0 vb cml_bias\n"}, subcircuits, cells)
+    print(found)
+    assert found == []
