@@ -129,3 +129,35 @@ def test_committed_deck_is_current():
     committed = (ROOT / "benches" / "vce.sp").read_text()
     print("committed deck", len(committed.splitlines()), "lines")
     assert committed == vce.deck(), "run make benches"
+
+
+# Unloaded copy
+def test_unloaded_copy_drops_the_load_and_renames_nets():
+    text = vce.unloaded("cml_buf_1", (CASES / "vce" / "loaded.sp").read_text())
+    print(text)
+    lines = text.splitlines()
+    assert lines[0].startswith("* cml_buf_1 unloaded")
+    assert lines[1:] == [
+        "vcase_p_open vcc case_a_open pulse(0 0.3 0 15p 15p 35p 100p)",
+        "vcase_n_open vcc case_a_n_open pulse(0.3 0 0 15p 15p 35p 100p)",
+        "xcase_drive_open case_a_open case_a_n_open case_d_open case_d_n_open vcc 0 vb cml_buf_1",
+        "xcase_dut_open case_d_open case_d_n_open case_y_open case_y_n_open vcc 0 vb cml_buf_1",
+    ]
+
+
+def test_unloaded_copy_of_a_line_it_cannot_read_fails():
+    with pytest.raises(vce.NetlistError, match="cannot rename"):
+        vce.unloaded("cml_buf_1", (CASES / "vce" / "diode_load.sp").read_text())
+
+
+def test_unloaded_copy_without_the_cell_under_test_fails():
+    with pytest.raises(vce.NetlistError, match="one instance named x..._dut"):
+        vce.unloaded("cml_buf_1", (CASES / "vce" / "no_dut_line.sp").read_text())
+
+
+def test_deck_holds_each_cell_loaded_and_unloaded():
+    text = vce.deck()
+    for name in vce.fixtures():
+        tests = re.findall(rf"^(x\w+_dut\w*) .* {name}$", text, re.M)
+        print(name, tests)
+        assert len(tests) == 2 and tests[1] == tests[0] + vce.UNLOADED

@@ -1,0 +1,3 @@
+* case_buf: a test case that names its cell under test only inside a comment
+vcase_p vcc case_a pulse(0 0.3 0 15p 15p 35p 100p)
+* xcase_dut case_a case_a case_y case_y_n vcc 0 vb cml_buf_1
