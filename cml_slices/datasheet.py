@@ -19,6 +19,7 @@ SPECIFICATION = [ROOT / "signoff" / "cml.limits.toml", ROOT / "signoff" / "cml.t
 BEGIN = ".. begin figures"
 END = ".. end figures"
 ROW_LIST = ".. figures:"
+GRID_LIST = ".. every figure:"
 EXTRACTED = {"layout", "extracted"}
 SHA256 = re.compile(r"[0-9a-f]{64}")
 
@@ -209,7 +210,56 @@ def table(name, rows, values, spec, source):
     return "\n".join(lines)
 
 
+def where_parts(where):
+    """Split a where entry, such as "fast temp=-40 vdd=3.135", into its corner and {key: value}."""
+    corner, *pairs = where.split()
+    found = {}
+    for pair in pairs:
+        key, _, value = pair.partition("=")
+        if not key or not value or key in found:
+            raise DatasheetError(f"cannot read {pair!r} in the place {where!r}")
+        found[key] = value
+    return corner, found
+
+
+def grid(name, row, entries, spec):
+    """Return a table of every figure of one row, a line for each corner and temperature and a column for each supply."""
+    check_row(name, row, entries, spec)
+    cells = {}
+    for where, value, _, _ in entries:
+        corner, parts = where_parts(where)
+        supply = parts.pop("vdd", "")
+        line = (corner, " ".join(f"{key}={value}" for key, value in sorted(parts.items())))
+        if (line, supply) in cells:
+            raise DatasheetError(f"{name}: row {row} has two figures at {where}")
+        cells[line, supply] = value
+
+    # Order the lines by corner, then by temperature
+    supplies = sorted({supply for _, supply in cells}, key=lambda text: float(text) if text else 0.0)
+    lines = sorted({line for line, _ in cells}, key=lambda line: (spec.corners.index(line[0]), line[1]))
+    text = [f"Every figure of the row {row} ({spec.about}), in {entries[0][2]}:", ""]
+    text += [".. list-table::", "   :header-rows: 1", "", "   * - Corner", "     - Condition"]
+    text += [f"     - VCC = {supply} V" if supply else "     - Corner's VCC" for supply in supplies]
+    for line in lines:
+        text += [f"   * - {line[0]}", f"     - {line[1].replace('temp=', '') + ' C' if line[1] else 'corner'}"]
+        text += [f"     - {cells[line, supply]:.4g}" if (line, supply) in cells else "     - not run" for supply in supplies]
+    return "\n".join(text)
+
+
 # Datasheets
+def grid_list(text):
+    """Return the rows whose every figure a datasheet tabulates, from its optional line before the figure block."""
+    listed = [line for line in text.splitlines() if line.startswith(GRID_LIST)]
+    if len(listed) > 1:
+        raise DatasheetError(f"the datasheet has more than one line '{GRID_LIST} ROW ...'")
+    if not listed:
+        return []
+    rows = listed[0][len(GRID_LIST):].split()
+    if not rows or len(set(rows)) != len(rows):
+        raise DatasheetError(f"the line '{listed[0]}' must name each row once")
+    return rows
+
+
 def row_list(text):
     """Return the rows a datasheet lists before its figure block, or None for a datasheet with no block."""
     lines = text.splitlines()
@@ -281,7 +331,12 @@ def make(run_folder, sheets=None, repository=ROOT, paths=SPECIFICATION):
             if rows is None:
                 print(f"left {path.name} alone: it has no figure block")
                 continue
-            texts[path] = fill(text, table(path.stem, rows, values, spec, f"the sign-off run of {run.folder.name}"), stamp)
+            block = [table(path.stem, rows, values, spec, f"the sign-off run of {run.folder.name}")]
+            for row in grid_list(text):
+                if row not in rows:
+                    raise DatasheetError(f"row {row} of '{GRID_LIST}' is not in the row list")
+                block.append(grid(path.stem, row, values[row], spec[row]))
+            texts[path] = fill(text, "\n\n".join(block), stamp)
         except DatasheetError as error:
             raise DatasheetError(f"{path}: {error}") from None
         print(f"built the figures of {path.name}: {len(rows)} rows")

@@ -71,7 +71,7 @@ def test_extremes_in_both_orders(order):
 
 def test_good_values():
     values = datasheet.read_values(CASES / "values_good.csv")
-    assert len(values["tail_current"]) == 2
+    assert len(values["tail_current"]) == 3
     assert values["bias_load_regulation"][1][1] == pytest.approx(1.23)
 
 
@@ -115,8 +115,8 @@ def test_row_outside_the_specification_fails():
 def test_corners_of_the_specification():
     corners, spec = datasheet.specification()
     print("corners", corners)
-    assert corners == ["typ", "slow"]
-    assert spec["swing"].corners == ["typ", "slow"]
+    assert corners == ["typ", "slow", "fast"]
+    assert spec["swing"].corners == ["typ", "slow", "fast"]
 
 
 def test_a_row_judged_at_fewer_corners(tmp_path):
@@ -192,6 +192,7 @@ def test_a_good_run_fills_every_datasheet_with_a_stamp(tmp_path, sheets):
     for path in (bias, term, buffer):
         assert after[path].count(stamp) == 1
     assert "904.4 (slow temp=125 vdd=3.135)" in after[bias]
+    assert after[bias].count("Every figure of the row tail_current") == 1
     assert "29.55 (slow)" in after[term]
     assert "280.9 (slow vdd=3.135)" in after[buffer]
     assert not list(tmp_path.glob("cells/.*.partial"))
@@ -242,3 +243,55 @@ def test_command_refuses_a_run_without_report(tmp_path, capsys):
     print(error)
     assert "no report.json in" in error and "no datasheet was written" in error
     assert datasheet.main([]) == 2
+
+
+# Every figure of a row
+def test_grid_holds_every_figure_of_a_row():
+    values = datasheet.read_values(CASES / "values_run.csv")
+    _, spec = datasheet.specification()
+    text = datasheet.grid("cml_bias", "tail_current", values["tail_current"], spec["tail_current"])
+    print(text)
+    assert "     - VCC = 3.135 V" in text and "     - VCC = 3.465 V" in text
+    assert text.count("   * - fast") == 2 and text.count("   * - slow") == 2
+    for _, value, _, _ in values["tail_current"]:
+        assert f"     - {value:.4g}" in text
+    assert text.index("   * - typ") < text.index("   * - slow") < text.index("   * - fast")
+
+
+@pytest.mark.parametrize("where, message", [
+    ("fast temp -40", "cannot read 'temp'"),
+    ("fast temp=", "cannot read 'temp='"),
+    ("fast temp=-40 temp=125", "cannot read 'temp=125'"),
+])
+def test_garbled_place_fails(where, message):
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.where_parts(where)
+
+
+def test_two_figures_at_one_place_fail():
+    values = datasheet.read_values(CASES / "values_run.csv")
+    _, spec = datasheet.specification()
+    entries = values["tail_current"] + values["tail_current"][:1]
+    with pytest.raises(datasheet.DatasheetError, match="two figures at"):
+        datasheet.grid("cml_bias", "tail_current", entries, spec["tail_current"])
+
+
+@pytest.mark.parametrize("text, message", [
+    (".. every figure: a\n.. every figure: b\n", "more than one line"),
+    (".. every figure:\n", "must name each row once"),
+    (".. every figure: a a\n", "must name each row once"),
+])
+def test_broken_grid_list_fails(text, message):
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.grid_list(text)
+
+
+def test_grid_of_an_unlisted_row_writes_nothing(tmp_path, sheets):
+    before = texts(sheets)
+    bias = sheets[1]
+    bias.write_text(bias.read_text().replace(".. every figure: tail_current", ".. every figure: swing"))
+    edited = texts(sheets)
+    run = make_run(tmp_path, "values_run.csv")
+    with pytest.raises(datasheet.DatasheetError, match="row swing of '.. every figure:' is not in the row list"):
+        datasheet.make(run, sheets)
+    assert texts(sheets) == edited != before
