@@ -8,29 +8,79 @@ from cml_slices.generate import main
 from cml_slices.logic import Bias
 
 NAME = "cml_bias"
-SITES = 5
+
+# Nine sites. Each npn13G2 ring of one emitter is 6.70 um wide and Q2's, of
+# eight, is 19.65 um long. Eight sites hold two rings side by side, and so
+# only five of the six rings of one emitter beside Q2.
+SITES = 9
 PORTS = ["VCC", "VEE", "VB"]
 
 # Resistor sizes (w, l), as in the schematic
-FEED = (0.5, 5.0)
-COLLECTOR = (0.5, 2.0)
-UPPER_ARM = (0.5, 3.0)
-LOWER_ARM = (0.5, 6.5)
-AMPLIFIER_EMITTER = (1.0, 0.93)
+FEED = (0.5, 8.0)
 HELPER_BASE = (1.0, 0.74)
+SENSE_LOAD = (0.5, 20.0)
+SENSE_EMITTER = (0.5, 5.0)
+UPPER_ARM = (0.5, 4.0)
+LOWER_ARM = (0.5, 13.0)
+REFERENCE_LOAD = (0.5, 7.0)
+DELTA = (1.0, 1.0)
+EMITTER = (1.0, 3.0)
 
-# The npn13G2 column: emitter centres, bottom to top, 7.5 um apart
-COLUMN = 3.65
-AMPLIFIER_ROW, SHIFT_ROW, HELPER_ROW, HELPER_DIODE_ROW = 3.65, 11.15, 18.65, 26.15
+# Emitter rows of the npn13G2, 7.5 um apart; the eight-emitter Q2 fills the lowest
+LOWER_ROW, MIDDLE_ROW, UPPER_ROW, TOP_ROW = 3.65, 11.15, 18.65, 26.15
+LEFT, RIGHT = 3.55, 10.65
 
-# Resistor columns right of the npn13G2 column
-NEAR, INNER, OUTER = 7.55, 9.0, 10.7
+# Resistor columns right of the npn13G2, as the left edges of their bodies.
+# Each keeps 0.45 um of SalBlock (Sal.b) from the next. BAND is the lowest
+# body edge above Q2, whose ring keeps EXTB.c from the resistors' EXTBlock.
+COLUMN_A, COLUMN_B, COLUMN_C, COLUMN_D, COLUMN_E = 14.6, 16.45, 17.8, 19.15, 20.5
+BAND = 8.45
 
-# MIM capacitor. Its Metal5 plate reaches 0.11 um from each side. The PCell
-# centres its TopMetal1 plate on a 1.26 um grid of Vmim cuts, so a length of
-# 19 pitches less 0.12 um puts that plate 0.06 um past the MIM's ends, 1.64 um
-# (TM1.b) below the VCC stripe; the MIM then keeps MIM.e (0.6 um) from the VEE rail.
-MIM_LEFT, MIM_BOTTOM, MIM_RIGHT, MIM_TOP = 0.71, 2.72, 11.29, 26.54
+# Vertical Metal3 runs: BM down to Q2, VEE up to QA, E2 down to Q2, X up to the Miller MIM
+BM_X, VEE_X, E2_X = 12.2, 13.4, 15.1
+
+# Horizontal runs: the VEE bus in Metal2, the BM run in Metal2 and the X run in Metal3
+VEE_BUS, BM_RUN, X_RUN = 7.5, 16.6, 20.92
+
+# VB MIM. Its Metal5 plate reaches 0.11 um from the left side, and its lower
+# edge keeps MIM.e (0.6 um) from the VEE rail. The PCell puts fifteen columns
+# of Vmim cuts in this width, which keeps the TopMetal1 plate more than 0.82 um
+# (half of TM1.b) inside both sides, so that two bias slices may abut. From
+# 20.04 um wide it draws sixteen, whose plate comes within 0.72 um of a side.
+MIM_LEFT, MIM_BOTTOM = 0.71, 2.6
+MIM_SIZE = (20.03, 17.45)
+
+# Miller MIM, in the top right corner. Its TopMetal1 plate ends 1.64 um
+# (TM1.b) below the VCC rail and 0.82 um inside the right side.
+MILLER_LEFT, MILLER_BOTTOM = 15.66, 21.48
+MILLER_SIZE = (5.2, 5.2)
+
+# TopVia1 from the Miller MIM's top plate down to node D, left of the MIM
+LANDING = (14.0, 24.1)
+
+
+def horizontal(s, layer, x1, x2, y, width=0.3):
+    """Draw a wire of a metal along y from x1 to x2."""
+    return s.box(layer, min(x1, x2), y - width / 2, max(x1, x2), y + width / 2)
+
+
+def vertical(s, layer, x, y1, y2, width=0.3):
+    """Draw a wire of a metal along x from y1 to y2."""
+    return s.box(layer, x - width / 2, min(y1, y2), x + width / 2, max(y1, y2))
+
+
+def via(s, cut, x, y):
+    """Draw one cut with square pads of both its metals."""
+    metals = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3")}[cut]
+    for metal in metals:
+        s.box(metal, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    s.cut(cut, x, y)
+
+
+def middle(box):
+    """Return the centre of a box as (x, y)."""
+    centre = box.center()
+    return centre.x, centre.y
 
 
 def build():
@@ -38,102 +88,204 @@ def build():
     s = Slice(NAME, SITES, ports=PORTS)
     s.directions = {"VB": "OUTPUT"}
 
-    # Devices
-    amplifier = s.npn(COLUMN, AMPLIFIER_ROW)
-    shift = s.npn(COLUMN, SHIFT_ROW)
-    helper = s.npn(COLUMN, HELPER_ROW)
-    helper_diode = s.npn(COLUMN, HELPER_DIODE_ROW)
-    lower_arm = s.resistor("rppd", OUTER, 2.2, *LOWER_ARM)
-    upper_arm = s.resistor("rppd", INNER, 5.9, *UPPER_ARM)
-    collector = s.resistor("rppd", NEAR, 6.0, *COLLECTOR)
-    feed = s.resistor("rppd", INNER, 19.5, *FEED)
-    degeneration = s.sideways_resistor("rppd", 7.95, 1.95, *AMPLIFIER_EMITTER)
-    stopper = s.sideways_resistor("rppd", 7.95, 17.0, *HELPER_BASE)
-    tie = s.tap(7.5, 0.6)
-    capacitor, place = s.device("cmim", MIM_LEFT, MIM_BOTTOM, w=MIM_RIGHT - MIM_LEFT, l=MIM_TOP - MIM_BOTTOM)
+    # Devices: DH and QH on top, then QC and QA, QR and Q1, and Q2 at the foot
+    helper_diode = s.npn(LEFT, TOP_ROW)
+    helper = s.npn(RIGHT, TOP_ROW)
+    shift = s.npn(LEFT, UPPER_ROW)
+    amplifier = s.npn(RIGHT, UPPER_ROW)
+    sense = s.npn(LEFT, MIDDLE_ROW)
+    reference = s.npn(RIGHT, MIDDLE_ROW)
+    ratio = s.npn(LEFT, LOWER_ROW, nx=8)
+
+    # Resistors, bottom to top in each column
+    delta = s.resistor("rppd", COLUMN_A, BAND, *DELTA)
+    emitter = s.resistor("rppd", COLUMN_A, 11.07, *EMITTER)
+    helper_base = s.resistor("rppd", COLUMN_A, 25.29, *HELPER_BASE)
+    reference_load = s.resistor("rppd", COLUMN_B, BAND, *REFERENCE_LOAD)
+    sense_emitter = s.resistor("rppd", COLUMN_C, BAND, *SENSE_EMITTER)
+    upper_arm = s.resistor("rppd", COLUMN_C, 15.07, *UPPER_ARM)
+    sense_load = s.resistor("rppd", COLUMN_D, BAND, *SENSE_LOAD)
+    lower_arm = s.resistor("rppd", COLUMN_E, 2.05, *LOWER_ARM)
+    feed = s.resistor("rppd", COLUMN_E, 21.2, *FEED)
+    tie = s.tap(COLUMN_E, 0.3)
+
+    # MIMs and their TopMetal1 plates
+    capacitor, place = s.device("cmim", MIM_LEFT, MIM_BOTTOM, w=MIM_SIZE[0], l=MIM_SIZE[1])
     plate = capacitor.dbbox_per_layer(s.layer("TopMetal1")).transformed(place)
+    vb_bottom = capacitor.dbbox_per_layer(s.layer("Metal5")).transformed(place)
+    miller, place = s.device("cmim", MILLER_LEFT, MILLER_BOTTOM, w=MILLER_SIZE[0], l=MILLER_SIZE[1])
+    miller_plate = miller.dbbox_per_layer(s.layer("TopMetal1")).transformed(place)
+    miller_bottom = miller.dbbox_per_layer(s.layer("Metal5")).transformed(place)
 
-    # VEE: degeneration resistor, lower arm and substrate tie
-    x = OUTER + LOWER_ARM[0] / 2
-    pad = s.vee_tap(x)
-    s.box("Metal1", x - 0.15, pad.top - 0.1, x + 0.15, lower_arm["bottom"].top)
-    s.box("Metal1", tie.left, tie.bottom, pad.left, tie.top)
-    head = degeneration["right"]
-    s.box("Metal1", head.left, tie.bottom, head.right, head.top)
+    # VCC: helper diode collector and base, feed resistor
+    x = 1.5
+    s.box("Metal1", x - 0.15, helper_diode["B"].bottom, helper_diode["B"].left, helper_diode["B"].top)
+    s.box("Metal1", x - 0.15, helper_diode["C"].bottom, helper_diode["C"].left, helper_diode["C"].top)
+    pad = s.vcc_tap(x)
+    s.box("Metal1", x - 0.15, helper_diode["B"].bottom, x + 0.15, pad.top)
+    x = middle(feed["top"])[0]
+    s.vcc_tap(x)
 
-    # Node EM: amplifier emitter to the degeneration resistor
-    y = 2.05
-    s.box("Metal2", COLUMN - 0.15, y - 0.15, COLUMN + 0.15, amplifier["E"].bottom + 0.1)
-    s.cut("Via1", COLUMN, y)
-    s.box("Metal1", COLUMN - 0.25, y - 0.15, degeneration["left"].right, y + 0.15)
+    # Node HC: helper diode emitter to the helper collector
+    x, y = 8.0, middle(helper["C"])[1]
+    s.box("Metal2", helper_diode["E"].right - 0.1, 25.5, x + 0.15, 25.8)
+    vertical(s, "Metal2", x, 25.5, y + 0.15)
+    via(s, "Via1", x, y)
+    horizontal(s, "Metal1", x, helper["C"].left + 0.1, y, width=0.24)
 
-    # Node BM: amplifier base between the arms
-    x, y = 5.1, (amplifier["B"].bottom + amplifier["B"].top) / 2
-    base = amplifier["B"]
-    s.box("Metal1", base.right - 0.1, base.bottom, x + 0.25, base.top)
-    s.cut("Via1", x, y)
-    top = upper_arm["top"]
-    middle = (top.bottom + top.top) / 2
-    s.box("Metal2", x - 0.15, y - 0.15, x + 0.15, middle + 0.15)
-    s.box("Metal2", x - 0.15, middle - 0.15, 8.6, middle + 0.15)
-    x = 8.45
-    s.box("Metal1", x - 0.25, lower_arm["top"].bottom, lower_arm["top"].right, top.top)
-    s.cut("Via1", x, middle)
+    # Node XB: helper base to the base stopper
+    head = helper_base["bottom"]
+    s.box("Metal1", helper["B"].right - 0.1, helper["B"].bottom, head.left + 0.1, helper["B"].top)
 
-    # Node CM: amplifier collector to the collector resistor
-    x = NEAR + COLLECTOR[0] / 2
-    s.box("Metal1", amplifier["C"].right - 0.1, amplifier["C"].bottom, x + 0.15, amplifier["C"].top)
-    s.box("Metal1", x - 0.15, amplifier["C"].bottom, x + 0.15, collector["bottom"].top)
+    # VB: helper emitter down to the VB MIM's Metal5 plate
+    x = 12.3
+    s.box("Metal2", helper["E"].right - 0.1, 25.5, x + 0.15, 25.8)
+    vertical(s, "Metal2", x, 19.65, 25.8)
+    s.stack("Metal2", "Metal5", x - 0.25, 19.65, x + 0.25, 20.15)
 
-    # Node CC: collector resistor to the shift diode's emitter
-    y = (shift["E"].bottom + shift["E"].top) / 2
-    s.box("Metal1", x - 0.15, collector["top"].bottom, x + 0.15, y + 0.25)
-    s.cut("Via1", x, y)
-    s.box("Metal2", shift["E"].right - 0.1, y - 0.15, x + 0.15, y + 0.15)
+    # VB: Q2 collector, and the VB ends of RD, RL and RA, each up to the plate
+    for x in (6.0, 9.0):
+        s.stack("Metal1", "Metal5", x - 0.3, ratio["C"].bottom, x + 0.3, ratio["C"].bottom + 0.6)
+    head = sense_load["bottom"]
+    s.stack("Metal1", "Metal5", head.left - 0.02, head.bottom, head.right + 0.02, head.bottom + 0.5)
+    head = reference_load["top"]
+    s.stack("Metal1", "Metal5", head.left - 0.02, head.bottom - 0.1, head.right + 0.02, head.top + 0.1)
+    head = upper_arm["top"]
+    s.stack("Metal1", "Metal5", head.left - 0.02, head.bottom - 0.1, head.right + 0.02, head.top + 0.1)
 
-    # Node X: shift diode, feed and base stopper
-    x = 1.8
+    # Node X: QC collector and base, then the X run to RF, RH and the Miller MIM
+    x = 1.5
     s.box("Metal1", x - 0.15, shift["B"].bottom, shift["B"].left, shift["B"].top)
     s.box("Metal1", x - 0.15, shift["C"].bottom, shift["C"].left, shift["C"].top)
     s.box("Metal1", x - 0.15, shift["B"].bottom, x + 0.15, shift["C"].top)
-    x = INNER + FEED[0] / 2
+    x = 5.5
     s.box("Metal1", shift["C"].right - 0.1, shift["C"].bottom, x + 0.15, shift["C"].top)
-    s.box("Metal1", x - 0.15, shift["C"].bottom, x + 0.15, feed["bottom"].top)
-    s.box("Metal1", stopper["right"].left, stopper["right"].bottom, x + 0.15, stopper["right"].top)
+    vertical(s, "Metal1", x, shift["C"].bottom, X_RUN)
+    s.drop(x, X_RUN)
+    x_end = middle(feed["bottom"])[0]
+    horizontal(s, "Metal3", x - 0.25, x_end + 0.25, X_RUN, width=0.2)
+    s.drop(x_end, X_RUN)
 
-    # Node XB: base stopper to the helper base
-    s.box("Metal1", helper["B"].right - 0.1, helper["B"].bottom, stopper["left"].right, helper["B"].top)
+    # Miller MIM bottom plate: a stack on the base stopper's X end, joined to the X run
+    head = helper_base["top"]
+    x, y = E2_X, middle(head)[1]
+    vertical(s, "Metal3", x, X_RUN, y)
+    s.stack("Metal1", "Metal5", x - 0.35, head.bottom - 0.1, x + 0.35, head.top + 0.1)
 
-    # VCC: helper diode collector and base, feed
-    x = 1.8
-    s.box("Metal1", x - 0.15, helper_diode["B"].bottom, helper_diode["B"].left, helper_diode["B"].top)
-    s.box("Metal1", x - 0.15, helper_diode["C"].bottom, helper_diode["C"].left, helper_diode["C"].top)
-    pad = s.vcc_tap(x + 0.15)
-    s.box("Metal1", x - 0.15, helper_diode["B"].bottom, x + 0.15, pad.top)
-    x = INNER + FEED[0] / 2
-    pad = s.vcc_tap(x)
-    s.box("Metal1", x - 0.15, feed["top"].bottom, x + 0.15, pad.bottom + 0.1)
+    # Node CC: QC emitter to the QA collector
+    x, y = 8.5, UPPER_ROW
+    s.box("Metal2", shift["E"].right - 0.1, y - 0.15, x + 0.15, y + 0.15)
+    via(s, "Via1", x, y)
+    vertical(s, "Metal1", x, y, middle(amplifier["C"])[1])
+    s.box("Metal1", x - 0.15, amplifier["C"].bottom, amplifier["C"].left + 0.1, amplifier["C"].top)
 
-    # Node HC: helper diode emitter to the helper collector
-    x = 5.25
-    y = (helper["C"].bottom + helper["C"].top) / 2
-    s.box("Metal1", helper["C"].right - 0.1, helper["C"].bottom, x + 0.25, helper["C"].top)
-    s.cut("Via1", x, y)
-    s.box("Metal2", x - 0.15, y - 0.15, x + 0.15, helper_diode["E"].bottom + 0.5)
-    s.box("Metal2", helper_diode["E"].right - 0.1, helper_diode["E"].bottom, x + 0.15, helper_diode["E"].bottom + 0.5)
+    # Node D: QR collector, QA base, RD and the Miller MIM's top plate
+    x = 6.2
+    s.box("Metal1", sense["C"].right - 0.1, sense["C"].bottom, x + 0.15, sense["C"].top)
+    s.box("Metal1", x - 0.15, sense["C"].bottom, x + 0.15, amplifier["B"].top)
+    s.box("Metal1", x - 0.15, amplifier["B"].bottom, amplifier["B"].left + 0.1, amplifier["B"].top)
+    x = 13.0
+    landing_x, landing_y = LANDING
+    s.box("Metal1", amplifier["B"].right - 0.1, amplifier["B"].bottom, x + 0.15, amplifier["B"].top)
+    vertical(s, "Metal1", x, amplifier["B"].bottom, landing_y + 0.15)
+    horizontal(s, "Metal1", x - 0.15, landing_x, landing_y)
+    s.cut("TopVia1", landing_x, landing_y)
+    half = rules.get("TopVia1.width") / 2 + rules.get("TopVia1.below") + 0.04
+    s.stack("Metal1", "Metal5", landing_x - half, landing_y - half, landing_x + half, landing_y + half)
+    reach = rules.get("TopVia1.width") / 2 + rules.get("TopVia1.above") + 0.05
+    tab = rules.get("TopMetal1.width") / 2 + 0.02
+    s.box("TopMetal1", landing_x - reach, landing_y - tab, miller_plate.left + 0.1, landing_y + tab)
+    head = sense_load["top"]
+    x, y = middle(head)
+    via(s, "Via1", x, y)
+    horizontal(s, "Metal2", landing_x - 0.15, x, y)
+    vertical(s, "Metal2", landing_x, landing_y, y)
 
-    # VB: helper emitter and upper arm up to the capacitor's Metal5 plate
-    s.box("Metal2", 0.4, 16.4, helper["E"].left + 0.1, helper["E"].bottom + 0.5)
-    s.stack("Metal2", "Metal5", 0.4, 16.4, 1.2, 17.2)
+    # Node C1: QR base, Q1 collector and RL
+    x = 7.0
+    s.box("Metal1", sense["B"].right - 0.1, sense["B"].bottom, x + 0.15, sense["B"].top)
+    s.box("Metal1", x - 0.15, sense["B"].bottom, x + 0.15, reference["C"].top)
+    s.box("Metal1", x - 0.15, reference["C"].bottom, reference["C"].left + 0.1, reference["C"].top)
+    head = reference_load["bottom"]
+    x = middle(head)[0]
+    s.box("Metal1", reference["C"].right - 0.1, reference["C"].bottom, x + 0.15, reference["C"].top)
+    vertical(s, "Metal1", x, head.bottom, reference["C"].top)
+
+    # Node ER: QR emitter to RT, over Q1's collector
+    x, y = 7.6, middle(sense_emitter["top"])[1]
+    s.box("Metal2", sense["E"].right - 0.1, 10.85, x + 0.15, 11.15)
+    vertical(s, "Metal2", x, 10.85, y + 0.15)
+    via(s, "Via1", x, y)
+    horizontal(s, "Metal1", x - 0.15, sense_emitter["top"].right, y)
+
+    # Node E: Q1 emitter to R1 and R2
+    x = E2_X
+    s.box("Metal2", reference["E"].right - 0.1, 10.5, x + 0.35, 10.8)
+    s.box("Metal2", x - 0.35, delta["top"].bottom, x + 0.35, emitter["bottom"].top)
+    via(s, "Via1", x, middle(delta["top"])[1])
+    via(s, "Via1", x, middle(emitter["bottom"])[1])
+
+    # Node E2: R2 down to Q2's emitter
+    x, y = E2_X, middle(delta["bottom"])[1]
+    s.drop(x, y)
+    vertical(s, "Metal3", x, LOWER_ROW, y)
+    s.box("Metal3", x - 0.25, LOWER_ROW - 0.15, x + 0.25, LOWER_ROW + 0.15)
+    s.cut("Via2", x, LOWER_ROW)
+
+    # Node BM: Q1 and Q2 bases, RA and RB
+    x = BM_X
+    s.box("Metal1", reference["B"].right - 0.1, reference["B"].bottom, x, reference["B"].top)
+    s.drop(x, middle(reference["B"])[1])
+    s.drop(x, middle(ratio["B"])[1] - 0.15)
+    vertical(s, "Metal3", x, middle(ratio["B"])[1] - 0.15, BM_RUN)
+    via(s, "Via2", x, BM_RUN)
+    x_end = middle(lower_arm["top"])[0]
+    horizontal(s, "Metal2", x - 0.15, x_end + 0.15, BM_RUN)
+    head = lower_arm["top"]
+    s.box("Metal1", head.left, head.bottom, head.right, BM_RUN + 0.15)
+    via(s, "Via1", x_end, BM_RUN)
     head = upper_arm["bottom"]
-    s.stack("Metal1", "Metal5", head.left - 0.07, head.top - 0.6, head.right + 0.07, head.top)
+    x, y = middle(head)
+    s.cut("Via1", x, y)
+    vertical(s, "Metal2", x, head.bottom, BM_RUN)
 
-    # Capacitor top plate to the VEE rail; its Metal5 plate overlaps the VB track.
-    # Draw the strap as wide as the top plate: a narrower one leaves a notch
-    # under TM1.b between the plate and the rail.
+    # VEE: substrate tie, RB and the rail tap at the bottom right
+    pad = s.vee_tap(19.7)
+    head = lower_arm["bottom"]
+    s.box("Metal1", pad.right - 0.1, pad.bottom, tie.left + 0.1, tie.top)
+    s.box("Metal1", head.left, tie.bottom, head.right, head.top)
+
+    # VEE: bus along the foot of the resistor columns, to RT, R1 and QA's emitter
+    x, y = middle(head)
+    s.cut("Via1", x, y)
+    vertical(s, "Metal2", x, head.bottom, VEE_BUS)
+    horizontal(s, "Metal2", VEE_X - 0.15, x + 0.15, VEE_BUS)
+    head = sense_emitter["bottom"]
+    x, y = middle(head)
+    s.cut("Via1", x, y)
+    vertical(s, "Metal2", x, VEE_BUS, head.top)
+    via(s, "Via2", VEE_X, VEE_BUS)
+    vertical(s, "Metal3", VEE_X, VEE_BUS, UPPER_ROW)
+    head = emitter["top"]
+    y = middle(head)[1]
+    s.box("Metal1", VEE_X, head.bottom, head.left + 0.1, head.top)
+    s.drop(VEE_X, y)
+    s.box("Metal2", amplifier["E"].right - 0.1, UPPER_ROW - 0.15, VEE_X + 0.15, UPPER_ROW + 0.15)
+    via(s, "Via2", VEE_X, UPPER_ROW)
+
+    # MIM plates against the rails, the sides and each other
     space = rules.get("TopMetal1.space")
-    if template.VCC_RAIL[0] - plate.top < space - 1e-6 or plate.left < space / 2 - 1e-6:
-        raise ValueError(f"{NAME}: the MIM top plate {plate} breaks TM1.b")
+    if template.VCC_RAIL[0] - miller_plate.top < space - 1e-6 or miller_plate.bottom - plate.top < space - 1e-6:
+        raise ValueError(f"{NAME}: the MIM top plates {plate} and {miller_plate} break TM1.b")
+    if plate.left < space / 2 - 1e-6 or s.width - miller_plate.right < space / 2 - 1e-6:
+        raise ValueError(f"{NAME}: a MIM top plate lies under half of TM1.b from a side")
+    if miller_bottom.bottom - vb_bottom.top < rules.get("Metal5.space") - 1e-6:
+        raise ValueError(f"{NAME}: the Miller MIM's Metal5 plate meets the VB plate")
+    if s.width - miller_bottom.right < template.SIDE_KEEPOUT - 1e-6:
+        raise ValueError(f"{NAME}: the Miller MIM's Metal5 plate {miller_bottom} reaches the side")
+
+    # VB MIM: top plate to the VEE rail. Draw the strap as wide as the top
+    # plate: a narrower one leaves a notch under TM1.b between the plate and the rail.
     s.box("TopMetal1", plate.left, template.VEE_RAIL[0], plate.right, plate.bottom + 0.5)
     return s
 

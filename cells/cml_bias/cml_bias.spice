@@ -24,5 +24,5 @@ XR1 E VEE VEE rppd w=1u l=3u
 * CM, across QA, sets the loop's dominant pole; without it the loop rings and VB swings 0.6 V.
 XCM D X cap_cmim w=5.2u l=5.2u
 * The MIM lists its top plate (TopMetal1, on VEE) first, as Magic's LVS wants.
-XC VEE VB cap_cmim w=10.58u l=23.82u
+XC VEE VB cap_cmim w=20.03u l=17.45u
 .ends cml_bias
