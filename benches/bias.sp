@@ -1,4 +1,4 @@
-bias bench: unit tail current, its change from 1 to 64 tails, and the bias slice's supply current
+bias bench: unit tail current, its change from 1 to 64 tails and from the lowest to the highest supply, and the bias slice's supply current
 
 * Two cml_bias, one loaded by a single cml_buf_1 and one by 64
 VCC vcc 0 {vdd}
@@ -27,6 +27,7 @@ op
 let one = i(vsense1) * 1e6
 let many = i(vsense64) * 1e6
 echo "tail_ua = $&one"
+echo "* tail current with 64 tails $&many uA"
 let change = 100 * abs(many - one) / one
 echo "load_reg_pct = $&change"
 
@@ -35,5 +36,23 @@ let supply = i(vsupply64) * 1e3
 let supply_one = i(vsupply1) * 1e3
 echo "* supply current with one tail $&supply_one mA"
 echo "supply_ma = $&supply"
+
+* Change of the tail current from 3.135 V to 3.465 V, the larger of the 1-tail and 64-tail cases
+alter VCC dc=3.135
+op
+set low1 = $&i(vsense1)
+set low64 = $&i(vsense64)
+alter VCC dc=3.465
+op
+set high1 = $&i(vsense1)
+set high64 = $&i(vsense64)
+let change1 = 100 * abs($high1 - $low1) / $low1
+let change64 = 100 * abs($high64 - $low64) / $low64
+echo "* tail current at 3.135 V and 3.465 V: $low1 $high1 A with one tail, $low64 $high64 A with 64"
+let worst = change1
+if change64 > change1
+  let worst = change64
+end
+echo "supply_change_pct = $&worst"
 .endc
 .end

@@ -19,7 +19,7 @@ Findings of the first review
      - A single-level tail (cml_buf_1) reached Vce = 2.24 V at 3.465 V and 125 C.
      - high
      - cml_buf_1 has the diode-connected npn13G2 QD in series with its tail collector.
-     - The ``vce_max`` and ``vbc_max`` rows, run by the ``vce`` bench on the extracted cml_buf_1, cml_latch_1, cml_dff_1 and cml_bias at 3.135 and 3.465 V, -40 and 125 C, typ and slow, in ``signoff run signoff/cml.toml``.
+     - The ``vce_max`` and ``vbc_max`` rows, run by the ``vce`` bench on the extracted cml_buf_1, cml_latch_1, cml_dff_1 and cml_bias at 3.135 and 3.465 V, -40 and 125 C, typ, slow and fast, each cell at its rated load and unloaded, in ``signoff run signoff/cml.toml``.
    * - 2
      - A two-level tail reached 1.47 to 1.50 V with a 0.4 V emitter drop.
      - high
@@ -78,8 +78,8 @@ Findings of the first review
    * - 13
      - VB carries the base current of 64 tails.
      - medium
-     - VB is 1.0 um of Metal5. cml_bias holds VB in a loop: QM compares the divided VB with its Vbe and drives the beta helper QH, so the base current of 64 tails moves VB little with no large standing current.
-     - The ``bias_load_regulation`` row, run by the ``bias`` bench on the extracted cml_bias at typ and slow.
+     - VB is 1.0 um of Metal5. cml_bias holds VB in a loop around the beta helper QH, so the base current of 64 tails moves VB little with no large standing current.
+     - The ``bias_load_regulation`` row, run by the ``bias`` bench on the extracted cml_bias at typ, slow and fast.
 
 Findings measured on the landed slices
 --------------------------------------
@@ -109,7 +109,7 @@ These came from measurements of the landed slices after extraction, not from rea
      - cml_bias drew 4.98 mA from VCC at typ (16.4 mW), 4 mA of it in the VB pull-down, while 64 tails need about 0.2 mA of base current.
      - high
      - The pull-down is gone. VB comes from a loop around the beta helper, so QH needs no large standing current. Every simulation of the library sets ``rshunt=1e9``, and the benches start VB at 1.45 V with a ``.nodeset``, because the loop's operating point could stall in gmin stepping with the kit's self-heating HBT models; ``plan:bias:convergence`` on ``signoff/pending`` keeps that weakness open.
-     - The project's rows ``bias_supply_current`` (``bias`` bench, 64 tails, 3.465 V) and ``bias_startup`` (``startup`` bench), with ``tail_current`` and ``bias_load_regulation``, at typ and slow in ``signoff run signoff/cml.toml``; ``tests/test_bias.py`` compares the tail and supply currents with a hand calculation.
+     - The project's rows ``bias_supply_current`` (``bias`` bench, 64 tails, 3.465 V) and ``bias_startup`` (``startup`` bench), with ``tail_current`` and ``bias_load_regulation``, at typ, slow and fast in ``signoff run signoff/cml.toml``; ``tests/test_bias.py`` compares the tail and supply currents with a hand calculation.
    * - 17
      - cml_fill_1, _2 and _4 drew no substrate tie, and extraction reported ``untied_substrate``.
      - medium
@@ -120,6 +120,16 @@ These came from measurements of the landed slices after extraction, not from rea
      - medium
      - The README's template section lists what each slice blocks beyond the rails, and the bias datasheet says to place a bias slice at a row's end.
      - The ``lef`` check, which holds each LEF's obstructions to the layout.
+   * - 19
+     - cml_bias followed VCC: at fast, -40 C and 3.465 V each unit tail drew 1283.5 uA with 1 tail and 1282.3 uA with 64, and 1238.9 uA at 125 C, over the 1200 uA limit. From 3.135 to 3.465 V the tail current rose 11 %.
+     - high
+     - A third corner, fast, in the specification. cml_bias now takes VB from a reference core that runs from VB itself: Q1 and a Q2 of eight emitters set a falling and a rising term, QR and QA amplify the error, and only QA and the helper QH see VCC. A Miller MIM across QA keeps the loop stable. The project's row ``bias_supply_change`` holds the supply change of the tail current to at most 3 %.
+     - The rows ``tail_current``, ``bias_supply_change``, ``bias_load_regulation``, ``bias_supply_current`` and ``bias_startup`` at typ, slow and fast in ``signoff run signoff/cml.toml``; ``tests/test_fast_corner.py`` runs the three measured cases on the schematics and holds them to 850 to 1150 uA; ``tests/test_bias.py`` compares the tail and supply currents with a hand calculation of the new loop.
+   * - 20
+     - The worst forward Vbc is on an unloaded output: cml_dff_1 with both outputs unloaded reached 0.405 V on its slave's hold device at fast, -40 C and 3.465 V, while the ``vce`` bench at rated load gave 0.396 V at typ, -40 C and 3.465 V.
+     - high
+     - The ``vce`` bench holds every logic cell twice, at its rated load and unloaded, at all three corners. The leaner fast-corner tail current of the new bias leaves 20 mV or more to spare.
+     - The ``vbc_max`` and ``vce_max`` rows in ``signoff run signoff/cml.toml``; ``tests/test_vce.py`` tests the unloaded copy, and ``tests/test_fast_corner.py`` runs both measured cml_dff_1 cases on the schematics against 0.38 V.
 
 Cases of the second review
 --------------------------
@@ -139,7 +149,7 @@ Cases of the second review
    * - 2
      - Swing could fall below 250 mV at -40 C with every row met.
      - already handled
-     - cml_bias sets the tail by a Vbe multiplier, so the tail current rises when cold: the ``bias`` bench gives the most current at -40 C. The project's own row ``swing_over_temperature`` in ``signoff/cml.toml`` runs the ``swing`` bench at -40 and 125 C as well as at both supplies.
+     - cml_bias holds the tail current flat over temperature, and each cell's swing is its tail current times a load resistor of the same rppd as the tail's emitter resistor, so the swing follows neither temperature nor the resistor corner. The project's own row ``swing_over_temperature`` in ``signoff/cml.toml`` runs the ``swing`` bench at -40 and 125 C as well as at both supplies.
    * - 3
      - The output driver saturates into an AC-coupled 50 ohm load.
      - not built yet
@@ -147,4 +157,4 @@ Cases of the second review
    * - 4
      - A follower sink with a series diode breaks the Vbc limit when cold at low supply.
      - still open
-     - A follower at the L1 low level with a series-diode sink on the cml_bias schematic (``studies/follower_sink/run.py``, one operating point each) gave a forward Vbc of 0.459 V at typ and 0.477 V at slow, 3.135 V and -40 C. A series rppd dropping 0.87 V gave 0.402 and 0.391 V, still at the limit, with Vce 0.95 V at 3.465 V and 125 C. The rule for cml_ls_1 (step 6): its sink's series element leaves forward Vbc at most 0.35 V at 3.135 V and -40 C. The case stands on ``signoff/pending``.
+     - A follower at the L1 low level with a series-diode sink on the cml_bias schematic (``studies/follower_sink/run.py``, one operating point each) gave a forward Vbc of 0.424 V at typ, 0.453 V at slow and 0.399 V at fast, 3.135 V and -40 C, with the reference bias of the fast-corner issue; the bias that followed VCC gave 0.459 and 0.477 V at typ and slow. A series rppd dropping about 0.83 V gave 0.324, 0.340 and 0.314 V, with Vce at most 1.05 V at 3.465 V and 125 C. The rule for cml_ls_1 (step 7): its sink's series element leaves forward Vbc at most 0.35 V at 3.135 V and -40 C. The case stands on ``signoff/pending``.

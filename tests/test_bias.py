@@ -4,7 +4,6 @@ import math
 
 import pytest
 
-
 from conftest import ROOT, load_script
 from cml_slices import spice
 from kit import hand_resistance, netlist_resistors
@@ -29,24 +28,41 @@ def vbe(current, emitters=1):
     return VBE + THERMAL_VOLTAGE * math.log(current / (emitters * 1e-3))
 
 
+def widlar(current, resistor, emitters):
+    """Return the current of an npn of some emitters whose base sits at Vbe of a unit npn carrying current, through resistor."""
+    low, high = 1e-9, current * emitters
+    for _ in range(60):
+        middle = (low + high) / 2
+        if vbe(middle, emitters) + middle * resistor < vbe(current):
+            low = middle
+        else:
+            high = middle
+    return middle
+
+
 def hand_bias(emitter_scale=1.0, tails=1):
     """Return the unit tail current and the slice's supply current in A, by hand."""
     bias = {name: hand_resistance(*size) for name, size in netlist_resistors(BIAS).items()}
     emitter = emitter_scale * hand_resistance(*netlist_resistors(BUFFER)["XRE"])
-    feed, upper, lower, degeneration = bias["XRF"], bias["XRA"], bias["XRB"], bias["XRM"]
-    vb, tail, helper, amplifier = 1.4, 1e-3, 0.3e-3, 0.4e-3
+    vb, tail, reference, sense, amplifier = 1.4, 1e-3, 0.15e-3, 30e-6, 0.3e-3
 
-    # Iterate the node equations until they settle: QM holds VB at (1 + RA / RB) (Vbe + I RM).
-    for _ in range(50):
-        base = vbe(amplifier) + amplifier * (1 + 1 / BETA) * degeneration
-        vb = base * (1 + upper / lower) + upper * amplifier / BETA
+    # Iterate the node equations until they settle: QR holds Q1's collector one degenerated Vbe up,
+    # Q2 adds a current set by the difference of its Vbe and Q1's, and the divider scales VB.
+    for _ in range(100):
+        collector = vbe(sense) + sense * bias["XRT"]
+        reference = (vb - collector) / bias["XRL"]
+        added = widlar(reference, bias["XR2"], 8)
+        base = vbe(reference) + (reference + added) * bias["XR1"]
+        vb = base * (1 + bias["XRA"] / bias["XRB"]) + bias["XRA"] * (reference + added) / BETA
+        sense = (vb - vbe(amplifier)) / bias["XRD"] - amplifier / BETA
         tail = (vb - vbe(tail)) / emitter
-        helper = vb / (upper + lower) + tails * tail / BETA
-        fed = (VDD - vb - vbe(helper) - bias["XRH"] * helper / BETA) / feed
+        helper = vb / (bias["XRA"] + bias["XRB"]) + reference + added + sense + tails * tail / BETA
+        fed = (VDD - vb - vbe(helper) - bias["XRH"] * helper / BETA) / bias["XRF"]
         amplifier = fed - helper / BETA
     supply = fed + helper
-    print(f"by hand: VB {vb:.3f} V, QM {amplifier * 1e3:.3f} mA, QH {helper * 1e3:.3f} mA, "
-          f"supply {supply * 1e3:.3f} mA with {tails} tails, RE {emitter:.1f} ohm")
+    print(f"by hand: VB {vb:.3f} V, Q1 {reference * 1e3:.3f} mA, Q2 {added * 1e3:.3f} mA, QR {sense * 1e3:.3f} mA, "
+          f"QA {amplifier * 1e3:.3f} mA, QH {helper * 1e3:.3f} mA, supply {supply * 1e3:.3f} mA with {tails} tails, "
+          f"RE {emitter:.1f} ohm")
     return tail, supply
 
 
@@ -88,3 +104,15 @@ def test_load_include_is_current():
     print("benches/tails63.inc holds", committed.count(" vb cml_buf_1"), "buffers")
     assert committed == module.text()
     assert committed.count(" vb cml_buf_1") == 63
+
+
+# Loop stability
+@pytest.mark.parametrize("corner", ["slow", "fast"])
+def test_load_step_settles(ngspice, corner):
+    deck = spice.compose(ROOT / "tests" / "cases" / "bias" / "load_step.sp", spice.corners()[corner], [BIAS, BUFFER])
+    figures = spice.run(deck, RUNS / f"step_{corner}")
+    print(f"{corner}: VB moves {figures['swing_mv']:.2f} mV peak to peak after a 50 uA step, "
+          f"{figures['loaded_mv']:.2f} mV under the load and {figures['settled_mv']:.3f} mV after it")
+    assert figures["swing_mv"] < 20
+    assert figures["loaded_mv"] < 5
+    assert figures["settled_mv"] < 0.5

@@ -12,8 +12,16 @@ CASES = Path(__file__).resolve().parent / "cases" / "spice"
 def test_corners_of_the_specification():
     corners = spice.corners()
     print("corners:", {name: (corner["vdd"], corner["temp"]) for name, corner in corners.items()})
-    assert set(corners) == {"typ", "slow"}
+    assert set(corners) == {"typ", "slow", "fast"}
     assert corners["slow"]["hbt"] == "wcs"
+    assert corners["fast"]["hbt"] == "bcs" and corners["fast"]["res"] == "bcs"
+
+
+def test_header_of_the_fast_corner():
+    text = spice.header(spice.corners()["fast"])
+    print(text)
+    assert "cornerHBT.lib hbt_bcs" in text and "cornerRES.lib res_bcs" in text and "mos_ff" in text
+    assert ".temp -40" in text and ".param vdd=3.465" in text
 
 
 def test_header_of_the_slow_corner():

@@ -21,7 +21,7 @@ XQ1 C1 BM E VEE npn13G2 Nx=1
 XQ2 VB BM E2 VEE npn13G2 Nx=8
 XR2 E2 E VEE rppd w=1u l=1u
 XR1 E VEE VEE rppd w=1u l=3u
-* CM, across QA, sets the loop's dominant pole; without it the loop rings and VB swings 0.6 V.
+* CM, across QA, sets the loop's dominant pole; without it the loop rings and VB swings 0.5 to 0.7 V after a load step.
 XCM D X cap_cmim w=5.2u l=5.2u
 * The MIM lists its top plate (TopMetal1, on VEE) first, as Magic's LVS wants.
 XC VEE VB cap_cmim w=20.03u l=17.45u

@@ -7,7 +7,7 @@ from cml_slices import spice
 
 ROOT = Path(__file__).resolve().parents[2]
 
-POINTS = (("typ", 3.135, -40), ("slow", 3.135, -40), ("typ", 3.465, 125), ("slow", 3.465, 125))
+POINTS = (("typ", 3.135, -40), ("slow", 3.135, -40), ("fast", 3.135, -40), ("typ", 3.465, 125), ("slow", 3.465, 125), ("fast", 3.465, 125))
 
 
 def main():

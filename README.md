@@ -7,7 +7,7 @@ placeable-cml-slices is a kit of series-gated current-mode logic cells on the np
 | Cell | Function | Ports | Width (sites) | Area (um2) |
 |---|---|---|---|---|
 | cml_fill_1, _2, _4 | rails, VB and a substrate tie, to keep rows continuous | VCC VEE VB | 1, 2, 4 | 72.6, 145.2, 290.3 |
-| cml_bias | VB for up to 64 unit tails of 1 mA, held by a loop around a beta helper, with MIM decoupling | VCC VEE VB | 5 | 362.9 |
+| cml_bias | VB for up to 64 unit tails of 1 mA, from a reference that does not follow VCC, with MIM decoupling | VCC VEE VB | 9 | 653.2 |
 | cml_term50 | 50 ohm termination of each rail of a pair to VCC | P P_N VCC VEE VB | 3 | 217.7 |
 | cml_buf_1 | CML buffer, L1 in, L1 out, one unit tail | A A_N Y Y_N VCC VEE VB | 6 | 435.5 |
 | cml_latch_1 | series-gated D latch, transparent while CK is high, one unit tail | D D_N CK CK_N Q Q_N VCC VEE VB | 6 | 435.5 |
@@ -50,7 +50,7 @@ Beyond the rails and the VB track, a slice blocks these upper layers. Metal1 to 
 | cml_buf_1 | also the VB via pad, x = 8.45 to 8.75, y = 3.95 to 4.45 | the same pads | the rails |
 | cml_latch_1 | also the VB via pad, x = 6.45 to 6.75, y = 3.95 to 4.45 | the same pads | the rails |
 | cml_dff_1 | also two VB via pads, x = 6.45 to 6.75 and 20.85 to 21.15, y = 3.95 to 4.45 | the same pads | the rails |
-| cml_bias | also the pads of its VB via stacks | the MIM bottom plate (VB), x = 0.11 to 11.89, y = 2.12 to 27.14 | the MIM top plate (VEE), x = 0.96 to 11.04, y = 2.00 to 26.60 |
+| cml_bias | also the pads of its via stacks to Metal5 and TopMetal1 | the MIM bottom plate (VB), x = 0.11 to 21.34, y = 2.00 to 20.65; the Miller MIM's bottom plate, x = 15.06 to 21.46, y = 20.88 to 27.28 | the MIM top plate (VEE), x = 1.28 to 20.18, y = 2.00 to 19.52; the Miller MIM's top plate and its strap, x = 13.32 to 20.78, y = 21.56 to 26.60 |
 
 No horizontal Metal5 or TopMetal1 wire crosses cml_bias, so you place a bias slice at the end of a row.
 
@@ -101,7 +101,15 @@ A family with several members is one generator that takes the member as a parame
 
 ## Liberty and Verilog
 
-`make characterise` simulates every cell with logic on the netlist that `signoff extract` wrote, at each corner of the specification, and writes one Liberty file a corner. Each ngspice run has its own folder and one thread, and the runs share the machine's cores. The committed `lib/cml_slices_typ.lib` and `lib/cml_slices_slow.lib` are what sign-off judges, and its `rebuilt` check holds them to the rebuilt ones within 1 %.
+`make characterise` simulates every cell with logic on the netlist that `signoff extract` wrote, at each corner of the specification, and writes one Liberty file a corner. Each ngspice run has its own folder and one thread, and the runs share the machine's cores. The committed `lib/cml_slices_typ.lib`, `lib/cml_slices_slow.lib` and `lib/cml_slices_fast.lib` are what sign-off judges, and its `rebuilt` check holds them to the rebuilt ones within 1 %.
+
+| Corner | Models (MOS, HBT, resistors, MIM) | VCC | Temperature |
+|---|---|---|---|
+| typ | tt, typical | 3.3 V | 25 C |
+| slow | ss, wcs | 3.135 V | 125 C |
+| fast | ff, bcs | 3.465 V | -40 C |
+
+The fast corner has the most tail current, swing and forward Vbc, and the shortest delays and hold times. Every specification row also runs at the supply and temperature ends that its `at` key names, at each corner.
 
 | Entry | How the characteriser finds it |
 |---|---|
