@@ -22,17 +22,17 @@ module cml_latch_1 (D, D_N, CK, CK_N, Q, Q_N, VB);
   assign Q_N = ~state;
 
   specify
-    (D => Q) = (12.177, 10.634);
-    (D_N => Q) = (12.177, 10.634);
-    (CK => Q) = (13.130, 13.641);
-    (CK_N => Q) = (13.130, 13.641);
-    (D => Q_N) = (11.669, 11.068);
-    (D_N => Q_N) = (11.669, 11.068);
-    (CK => Q_N) = (12.903, 14.282);
-    (CK_N => Q_N) = (12.903, 14.282);
-    $setuphold(negedge CK, D, 16.260, 5.420);
-    $setuphold(posedge CK_N, D, 16.260, 5.420);
-    $setuphold(negedge CK, D_N, 16.260, 5.420);
-    $setuphold(posedge CK_N, D_N, 16.260, 5.420);
+    (D => Q) = (12.027, 10.427);
+    (D_N => Q) = (12.027, 10.427);
+    (CK => Q) = (13.007, 13.520);
+    (CK_N => Q) = (13.007, 13.520);
+    (D => Q_N) = (11.542, 10.843);
+    (D_N => Q_N) = (11.542, 10.843);
+    (CK => Q_N) = (12.780, 14.249);
+    (CK_N => Q_N) = (12.780, 14.249);
+    $setuphold(negedge CK, D, 16.064, 5.273);
+    $setuphold(posedge CK_N, D, 16.064, 5.273);
+    $setuphold(negedge CK, D_N, 16.064, 5.273);
+    $setuphold(posedge CK_N, D_N, 16.064, 5.273);
   endspecify
 endmodule
