@@ -274,8 +274,8 @@ def under_test(name, block):
 def unloaded(name, block):
     """Return a fixture block's copy without its load: its lines up to the cell under test, renamed.
 
-    An output that drives nothing overshoots its low level furthest when the clock moves the
-    tail from one pair to the other, so this copy finds the largest forward Vbc.
+    An output that drives nothing overshoots its low level further than a loaded one when the
+    clock moves the tail from one pair to the other, so the bench holds each cell both ways.
     """
     test = under_test(name, block)
     lines = [f"* {name} unloaded: the same sources, driver and cell under test, with nothing on its outputs"]

@@ -222,21 +222,30 @@ def where_parts(where):
     return corner, found
 
 
+def number(text):
+    """Return the number of a condition's value, or fail."""
+    try:
+        return float(text)
+    except ValueError:
+        raise DatasheetError(f"cannot read the condition value {text!r}") from None
+
+
 def grid(name, row, entries, spec):
     """Return a table of every figure of one row, a line for each corner and temperature and a column for each supply."""
     check_row(name, row, entries, spec)
-    cells = {}
+    cells, order = {}, {}
     for where, value, _, _ in entries:
         corner, parts = where_parts(where)
         supply = parts.pop("vdd", "")
-        line = (corner, " ".join(f"{key}={value}" for key, value in sorted(parts.items())))
+        line = (corner, " ".join(f"{key}={text}" for key, text in sorted(parts.items())))
         if (line, supply) in cells:
             raise DatasheetError(f"{name}: row {row} has two figures at {where}")
         cells[line, supply] = value
+        order[line] = (spec.corners.index(corner), [number(text) for _, text in sorted(parts.items())])
 
     # Order the lines by corner, then by temperature
-    supplies = sorted({supply for _, supply in cells}, key=lambda text: float(text) if text else 0.0)
-    lines = sorted({line for line, _ in cells}, key=lambda line: (spec.corners.index(line[0]), line[1]))
+    supplies = sorted({supply for _, supply in cells}, key=lambda text: number(text) if text else 0.0)
+    lines = sorted(order, key=order.get)
     text = [f"Every figure of the row {row} ({spec.about}), in {entries[0][2]}:", ""]
     text += [".. list-table::", "   :header-rows: 1", "", "   * - Corner", "     - Condition"]
     text += [f"     - VCC = {supply} V" if supply else "     - Corner's VCC" for supply in supplies]

@@ -295,3 +295,16 @@ def test_grid_of_an_unlisted_row_writes_nothing(tmp_path, sheets):
     with pytest.raises(datasheet.DatasheetError, match="row swing of '.. every figure:' is not in the row list"):
         datasheet.make(run, sheets)
     assert texts(sheets) == edited != before
+
+
+def test_grid_orders_temperatures_by_number():
+    entries = [("typ temp=125", 2.0, "uA", "layout"), ("typ temp=25", 1.0, "uA", "layout"), ("typ temp=-40", 0.5, "uA", "layout")]
+    text = datasheet.grid("case", "tail_current", entries, datasheet.Row(None, None, "case", ["typ"]))
+    print(text)
+    assert text.index("-40 C") < text.index("     - 25 C") < text.index("125 C")
+
+
+def test_grid_with_a_garbled_condition_fails():
+    entries = [("typ temp=hot", 2.0, "uA", "layout")]
+    with pytest.raises(datasheet.DatasheetError, match="cannot read the condition value 'hot'"):
+        datasheet.grid("case", "tail_current", entries, datasheet.Row(None, None, "case", ["typ"]))
