@@ -23,7 +23,7 @@ Signals are differential pairs (`A` and `A_N`). You run the library from one sup
 | L2 | the lower level, one Vbe (0.75 to 1.0 V) below L1, for clock and second inputs; a level shifter or an emitter-follower output feeds it |
 | unit tail | the current source of one switching pair: one npn13G2 with Nx = 1 on VB, carrying 1 mA (0.8 to 1.2 mA); the `_1` in a cell's name is its drive in unit tails |
 | family | the cells that one generator draws at several drives or widths, such as cml_fill_1, _2 and _4 |
-| fixture | one bench block for one cell in `benches/fixtures/CELL.sp`: its input sources, a driver, the cell under test (an instance named `x..._dut`) and its rated load; the project's vce and swing benches are built from the fixtures |
+| fixture | one bench block for one cell in `benches/fixtures/CELL.sp`: its input sources, a driver, the cell under test (an instance named `x..._dut`) and its rated load, in that order; the project's vce and swing benches are built from the fixtures, and the vce bench runs each one a second time without the lines after the cell under test, so unloaded |
 | sign-off fixture | the `fixture` key of `signoff/cml.toml`: the lines that `signoff` puts beside each cell in its own benches, here one cml_bias on VB |
 
 ## Slice template
