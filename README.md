@@ -56,12 +56,12 @@ No horizontal Metal5 or TopMetal1 wire crosses cml_bias, so you place a bias sli
 
 ## Build and test
 
-You need a machine with the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice, Magic, Netgen, KLayout, the `signoff` command and Python 3.11. Two commands do all the set-up, including the Python environment in `.venv`. The times are those of `.ci/run` on commit 8298730, which ran each in turn in a fresh clone of the repository on an 8-core machine.
+You need a machine with the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice, Magic, Netgen, KLayout, the `signoff` command and Python 3.11. Two commands do all the set-up, including the Python environment in `.venv`. The times are those of `.ci/run` on commit f02f9cb, which ran each in turn in a fresh clone of the repository on an 8-core machine.
 
 | Command | What it does | Time |
 |---|---|---|
-| `make` | installs `.venv`, draws every slice, extracts it, characterises the library at each corner and writes the Verilog models | 234 s |
-| `make check` | after `make`: runs the project's tests, one line a test, and the pair-balance check, then `signoff run signoff/cml.toml` | 299 s |
+| `make` | installs `.venv`, draws every slice, extracts it, characterises the library at each corner and writes the Verilog models | 360 s |
+| `make check` | after `make`: runs the project's tests, one line a test, and the pair-balance check, then `signoff run signoff/cml.toml` | 430 s |
 
 Each GDS, LEF and extracted netlist is a make target of its own, so `make` redraws a slice only when its generator or a module of `cml_slices` changed, and extracts a slice only when its GDS changed. A GDS that you delete is drawn again.
 
