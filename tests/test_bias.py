@@ -116,3 +116,32 @@ def test_load_step_settles(ngspice, corner):
     assert figures["swing_mv"] < 20
     assert figures["loaded_mv"] < 5
     assert figures["settled_mv"] < 0.5
+
+
+# The bench's supply change, on stub cells whose VB sags or rises with 64 tails
+def stub_change(load):
+    """Return the hand figures of the bias bench on stub cells: the 1-tail and 64-tail supply changes in %."""
+    changes = []
+    for tails in (1, 64):
+        low, high = (0.4 * vdd - tails * load * 1e3 for vdd in (3.135, 3.465))
+        changes.append(100 * abs(high - low) / low)
+    return changes
+
+
+@pytest.mark.parametrize("case, load", [("draw", 1e-6), ("push", -1e-6)])
+def test_supply_change_takes_the_larger_case(ngspice, case, load):
+    deck = spice.compose(BENCH, spice.corners()["typ"], [ROOT / "tests" / "cases" / "bias" / f"stub_{case}.spice"])
+    figures = spice.run(deck, RUNS / f"stub_{case}")
+    one, many = stub_change(load)
+    print(f"{case}: by hand {one:.4f} % with one tail and {many:.4f} % with 64; bench {figures['supply_change_pct']:.4f} %")
+    assert one != pytest.approx(many, rel=1e-3)
+    assert figures["supply_change_pct"] == pytest.approx(max(one, many), rel=1e-4)
+
+
+def test_a_dead_tail_fails_its_rows(ngspice):
+    # Only the 1 Gohm shunts of rshunt carry current, so the figures are those of the shunts.
+    deck = spice.compose(BENCH, spice.corners()["typ"], [ROOT / "tests" / "cases" / "bias" / "stub_dead.spice"])
+    figures = spice.run(deck, RUNS / "stub_dead")
+    print("figures of a tail with no current", figures)
+    assert figures["tail_ua"] < 800
+    assert figures["supply_change_pct"] > 3
