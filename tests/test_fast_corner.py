@@ -44,8 +44,8 @@ def corner(name):
 @pytest.mark.parametrize("name, vdd, temp, one_before, many_before", TAIL_CASES)
 def test_tail_current_case(ngspice, name, vdd, temp, one_before, many_before):
     deck = spice.compose(BENCH, corner(name), [BIAS, BUFFER], vdd=vdd, temp=temp)
-    figures = spice.run(deck, RUNS / f"bias_{name}_{vdd}_{temp}")
-    log = (RUNS / f"bias_{name}_{vdd}_{temp}" / "run.log").read_text()
+    log = spice.simulate(deck, RUNS / f"bias_{name}_{vdd}_{temp}")
+    figures = spice.figures(log)
     one = figures["tail_ua"]
     many = float(re.search(r"^\* tail current with 64 tails (\S+) uA$", log, re.M).group(1))
     print(f"{name}, {vdd} V, {temp} C: one tail {one:.1f} uA (before {one_before}), "
