@@ -5,6 +5,14 @@ import klayout.db as db
 from . import template
 from .drawing import METALS
 
+# Wide-metal spacing of the kit's technology LEF, the same on Metal2 to Metal5:
+# (width, spacing at the longest parallel run), over the least spacing.
+# The router keeps only the least spacing from an obstruction, so each wide piece
+# of metal gets a keep-out ring of the difference.
+ROUTED_METALS = ("Metal2", "Metal3", "Metal4", "Metal5")
+LEAST_SPACING = 0.21
+WIDE_SPACING = ((0.39, 0.24), (10.0, 0.60))
+
 
 def _number(value):
     """Format a length in um for LEF."""
@@ -35,6 +43,20 @@ def site_lef(command):
         "",
     ]
     return "\n".join(lines)
+
+
+def keep_out(drawn, obstructions, dbu):
+    """Return the rings that hold routed wires at the wide-metal spacing from drawn metal.
+
+    A ring goes round each wide part that touches an obstruction; a pin alone needs
+    none, because the router judges a pin by its own width.
+    """
+    rings = db.Region()
+    for width, spacing in WIDE_SPACING:
+        half = round(width / 2 / dbu) - 1
+        wide = (drawn.sized(-half).sized(half) & drawn).interacting(obstructions)
+        rings += wide.sized(round((spacing - LEAST_SPACING) / dbu)) - drawn
+    return rings.merged()
 
 
 def cell_lef(slice_, command):
@@ -79,11 +101,16 @@ def cell_lef(slice_, command):
             pin_regions[layer].insert(box.to_itype(dbu))
         lines += ["    END", f"  END {net}"]
 
-    # Obstructions: every other piece of metal
+    # Obstructions: every other piece of metal, and keep-out rings
     obstructions = []
+    # Keep the rings off the sides, where only rails and VB may end
+    inside = template.SIDE_KEEPOUT
+    outline = db.Region(db.DBox(inside, 0, slice_.width - inside, slice_.height).to_itype(dbu))
     for metal in METALS:
         drawn = db.Region(top.begin_shapes_rec(slice_.layer(metal))).merged()
         rest = drawn - pin_regions[metal]
+        if metal in ROUTED_METALS:
+            rest = (rest + (keep_out(drawn, rest, dbu) & outline)).merged()
         boxes = list(rest.decompose_trapezoids_to_region(db.TrapezoidDecompositionMode.TD_htrapezoids.to_i()).each()) if not rest.is_empty() else []
         if not boxes:
             continue

@@ -79,3 +79,59 @@ def test_obstruction_covers_inner_metal():
 def test_site_lef():
     text = lef.site_lef("test")
     assert "SITE CmlSite" in text and "SIZE 2.4 BY 30.24 ;" in text and "SYMMETRY X ;" in text
+
+
+def obstructions(text, layer):
+    """Return the OBS rectangles of one layer of a LEF macro."""
+    body = text.split("\n  OBS\n", 1)[1].split("\n  END\n", 1)[0]
+    found, current = [], None
+    for line in body.splitlines():
+        words = line.split()
+        if words[:1] == ["LAYER"]:
+            current = words[1]
+        elif words[:1] == ["RECT"] and current == layer:
+            found.append(tuple(float(word) for word in words[1:5]))
+    return found
+
+
+def test_wide_plate_gets_its_spacing():
+    # By hand: a 12 by 12 um plate is wider than 10 um, so the ring is 0.60 - 0.21 = 0.39 um.
+    drawn = Slice("probe", 8, ports=["VCC", "VEE", "VB"])
+    drawn.box("Metal5", 3.0, 8.0, 15.0, 20.0)
+    boxes = obstructions(lef.cell_lef(drawn, "test"), "Metal5")
+    print(boxes)
+    assert boxes == [pytest.approx((2.61, 7.61, 15.39, 20.39), abs=1e-6)]
+
+
+def test_narrow_pad_gets_the_small_ring():
+    # By hand: a 0.5 um pad is wider than 0.39 um, so its ring is 0.24 - 0.21 = 0.03 um.
+    drawn = Slice("probe", 2, ports=["VCC", "VEE", "VB"])
+    drawn.box("Metal4", 1.0, 10.0, 1.5, 10.5)
+    boxes = obstructions(lef.cell_lef(drawn, "test"), "Metal4")
+    print(boxes)
+    assert boxes == [pytest.approx((0.97, 9.97, 1.53, 10.53), abs=1e-6)]
+
+
+def test_thin_wire_gets_no_ring():
+    # A 0.385 um wire is just under the 0.39 um width of the wide rule.
+    drawn = Slice("probe", 2, ports=["VCC", "VEE", "VB"])
+    drawn.box("Metal3", 1.0, 10.0, 1.3, 14.0)
+    boxes = obstructions(lef.cell_lef(drawn, "test"), "Metal3")
+    print(boxes)
+    assert boxes == [pytest.approx((1.0, 10.0, 1.3, 14.0), abs=1e-6)]
+
+
+def test_ring_stays_off_the_sides():
+    # A plate 0.11 um inside the left side keeps its ring inside too.
+    drawn = Slice("probe", 8, ports=["VCC", "VEE", "VB"])
+    drawn.box("Metal5", 0.11, 8.0, 12.11, 20.0)
+    boxes = obstructions(lef.cell_lef(drawn, "test"), "Metal5")
+    print(boxes)
+    assert min(box[0] for box in boxes) == pytest.approx(0.11, abs=1e-6)
+
+
+def test_pin_alone_gets_no_ring():
+    # The VB track is 1 um wide, but a pin is judged by its own width.
+    drawn = Slice("probe", 2, ports=["VCC", "VEE", "VB"])
+    text = lef.cell_lef(drawn, "test")
+    assert "\n  OBS\n" not in text or not obstructions(text, "Metal5")
