@@ -115,6 +115,14 @@ def logic(cell):
     return getattr(generator(cell), "LOGIC", {}).get(cell.name)
 
 
+def levels(cell):
+    """Return the level of each signal pair of a cell, as {P port: level}, from its generator's LEVELS."""
+    declared = getattr(generator(cell), "LEVELS", {}).get(cell.name)
+    if not isinstance(declared, dict):
+        raise LibraryError(f"{relative(cell.generator)} gives no levels of {cell.name}; its LEVELS maps each pair's P port to its level, or is empty")
+    return dict(declared)
+
+
 def draw(cell):
     """Draw one cell with its generator and return the slice."""
     return generator(cell).CELLS[cell.name]()

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from conftest import ROOT
-from cml_slices import datasheet, library
+from cml_slices import datasheet, levels, library
 
 CASES = Path(__file__).resolve().parent / "cases" / "datasheet"
 LIBRARY = CASES / "library.toml"
@@ -308,3 +308,95 @@ def test_grid_with_a_garbled_condition_fails():
     entries = [("typ temp=hot", 2.0, "uA", "layout")]
     with pytest.raises(datasheet.DatasheetError, match="cannot read the condition value 'hot'"):
         datasheet.grid("case", "tail_current", entries, datasheet.Row(None, None, "case", ["typ"]))
+
+
+# Port tables
+PORT_SHEETS = ["cml_bias.rst", "cml_term50.rst", "cml_buf_1.rst", "cml_latch_1.rst", "cml_dff_1.rst"]
+
+
+def cell(name):
+    """Return a cell of the library."""
+    return next(cell for cell in library.read() if cell.name == name)
+
+
+def test_committed_port_tables_are_the_generated_ones():
+    found = datasheet.port_texts()
+    assert [path.name for path in found] == PORT_SHEETS
+    for path, text in found.items():
+        print("comparing the port table of", path.name)
+        assert path.read_text() == text, f"{path.name}: run python -m cml_slices.datasheet --ports"
+
+
+def test_term_port_table_by_hand():
+    text = datasheet.port_table(cell("cml_term50"))
+    print(text)
+    assert "   * - Port\n     - Direction\n     - Level\n     - Where\n" in text
+    assert "   * - P, P_N\n     - input\n     - L1\n     - DATA1 tracks (Metal3, y = 18.48 and 18.90), x = 0.11 to 7.09\n" in text
+    assert "   * - VB\n     - passes through\n     -\n     - Metal5 track, y = 3.70 to 4.70, to both sides" in text
+
+
+def test_bias_port_table_has_no_level_column():
+    text = datasheet.port_table(cell("cml_bias"))
+    print(text)
+    assert "Level" not in text
+    assert "   * - VB\n     - bias output\n     - Metal5 track" in text
+
+
+def test_level_column_reads_levels(monkeypatch):
+    monkeypatch.setattr(library, "levels", lambda cell: {"A": "L2", "Y": "L1"})
+    text = datasheet.port_table(cell("cml_buf_1"))
+    print(text)
+    assert "   * - A, A_N\n     - input\n     - L2\n" in text
+    assert "   * - Y, Y_N\n     - output\n     - L1\n" in text
+
+
+def signal_pin(name, box):
+    """Return a signal pin of one Metal3 rectangle."""
+    return levels.Pin(name, "INPUT", "SIGNAL", [("Metal3", box)])
+
+
+def test_a_pair_on_its_tracks():
+    positive, negative = signal_pin("A", (0.11, 18.38, 2.95, 18.58)), signal_pin("A_N", (0.11, 18.80, 2.95, 19.00))
+    named = set()
+    assert datasheet.pair_place(positive, negative, named) == "DATA1 tracks (Metal3, y = 18.48 and 18.90), x = 0.11 to 2.95"
+    assert datasheet.pair_place(positive, negative, named) == "DATA1 tracks, x = 0.11 to 2.95"
+
+
+@pytest.mark.parametrize("box", [
+    (0.11, 18.805, 2.95, 19.005),
+    (0.11, 9.98, 2.95, 10.18),
+    (0.11, 18.38, 2.95, 18.58),
+], ids=["just_off", "other_pair", "on_the_p_track"])
+def test_a_pair_off_its_tracks_fails(box):
+    print("A_N at", box)
+    with pytest.raises(datasheet.DatasheetError, match="do not lie on the P and N tracks of one pair"):
+        datasheet.pair_place(signal_pin("A", (0.11, 18.38, 2.95, 18.58)), signal_pin("A_N", box), set())
+
+
+def test_port_tables_are_rewritten(sheets):
+    before = texts(sheets)
+    buffer = sheets[3]
+    buffer.write_text(before[buffer].replace("     - L1\n", "     - L9\n"))
+    datasheet.write_ports(sheets)
+    assert texts(sheets) == before
+
+
+@pytest.mark.parametrize("index, edit, message", [
+    (2, lambda text: text.replace(datasheet.PORTS_END, "end"), "cml_term50.rst: the datasheet needs one port block"),
+    (2, lambda text: text + datasheet.PORTS_BEGIN + "\n", "cml_term50.rst: the datasheet needs one port block"),
+    (0, lambda text: text + f"{datasheet.PORTS_BEGIN}\n{datasheet.PORTS_END}\n", "cml_fill.rst: a port block needs a datasheet of one cell, and cml_fill has 3"),
+], ids=["no_end", "two_begins", "family"])
+def test_a_broken_port_block_writes_nothing(sheets, index, edit, message):
+    sheets[index].write_text(edit(sheets[index].read_text()))
+
+    # Stale the bias sheet's table too, which a partial write would mend
+    sheets[1].write_text(sheets[1].read_text().replace("bias output", "bias out"))
+    edited = texts(sheets)
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.write_ports(sheets)
+    assert texts(sheets) == edited
+
+
+def test_port_command_refuses_other_options():
+    assert datasheet.main(["--port"]) == 2
+    assert datasheet.main(["--ports", "extra"]) == 2

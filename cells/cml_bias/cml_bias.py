@@ -290,9 +290,10 @@ def build():
     return s
 
 
-# Cells this generator draws, and their logic
+# Cells this generator draws, their logic and their levels. VB is the bias, not a signal pair.
 CELLS = {NAME: build}
 LOGIC = {NAME: Bias(output="VB")}
+LEVELS = {NAME: {}}
 
 if __name__ == "__main__":
     sys.exit(main(CELLS))

@@ -168,9 +168,10 @@ def build():
     return s
 
 
-# Cells this generator draws, and their logic
+# Cells this generator draws, their logic and the level of each pair; X_N takes the level of X
 CELLS = {NAME: build}
 LOGIC = {NAME: Buffer(data="A", output="Y")}
+LEVELS = {NAME: {"A": "L1", "Y": "L1"}}
 
 if __name__ == "__main__":
     sys.exit(main(CELLS))

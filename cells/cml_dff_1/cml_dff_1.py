@@ -36,9 +36,10 @@ def build():
     return s
 
 
-# Cells this generator draws, and their logic
+# Cells this generator draws, their logic and the level of each pair; X_N takes the level of X
 CELLS = {NAME: build}
 LOGIC = {NAME: FlipFlop(data="D", clock="CK", output="Q")}
+LEVELS = {NAME: {"D": "L1", "CK": "L2", "Q": "L1"}}
 
 if __name__ == "__main__":
     sys.exit(main(CELLS))

@@ -21,8 +21,9 @@ def build(sites):
     return s
 
 
-# Cells this generator draws, one for each width
+# Cells this generator draws, one for each width, and their levels: a fill slice has no signal pair
 CELLS = {f"cml_fill_{sites}": functools.partial(build, sites) for sites in WIDTHS}
+LEVELS = {name: {} for name in CELLS}
 
 if __name__ == "__main__":
     sys.exit(main(CELLS))

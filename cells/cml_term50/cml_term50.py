@@ -51,8 +51,9 @@ def build():
     return s
 
 
-# Cells this generator draws
+# Cells this generator draws, and the level of each pair; P_N takes the level of P
 CELLS = {NAME: build}
+LEVELS = {NAME: {"P": "L1"}}
 
 if __name__ == "__main__":
     sys.exit(main(CELLS))

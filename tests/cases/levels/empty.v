@@ -1,0 +1,1 @@
+// Level check case: an empty file

@@ -1,0 +1,4 @@
+// Level check case: an attribute other than level
+module m (A);
+  (* keep *) input A;
+endmodule

@@ -1,0 +1,5 @@
+// Level check case: a comment with no end
+module m (A);
+  input A;
+  /* open
+endmodule
