@@ -64,7 +64,7 @@ Findings of the first review
      - The PRBS block feeds an L1 output into an L2 input and can lock at zero.
      - medium
      - A second cml_ls_1 on the tap, a START pair through a cml_and2_1.
-     - Open: the block's level check (step 3).
+     - The project's level check, ``make levels`` (``python -m cml_slices.levels``) in ``make check``, takes each cell pin's level from its generator's ``LEVELS`` and fails ``block/cml_prbs7.v`` where a net joins an L1 pin to an L2 pin; ``tests/test_levels.py`` holds it to one wrong connection in each sense. Open: the tap's cml_ls_1 (step 7) and the START pair through cml_and2_1 (step 6).
    * - 11
      - Liberty delays at the differential crossing disagree with sign-off.
      - medium
@@ -99,7 +99,7 @@ These came from measurements of the landed slices after extraction, not from rea
      - Every signal pin of cml_buf_1 was a 0.60 um Metal3 stub under one Metal4 track, and OpenROAD's detailed router stopped with DRT-0085 on two buffers.
      - high
      - cml_buf_1's pins now cover the whole Metal3 run of each rail (A and A_N 2.84 um, Y and Y_N 2.14 um).
-     - Open: the ``routed`` check of the block (step 3). No router has been run on the new pins yet.
+     - The ``routed`` check of ``signoff run signoff/cml.toml`` on the block ``cml_prbs7`` (``make block``): OpenROAD placed and routed cml_term50, cml_buf_1, seven cml_dff_1, cml_latch_1, cml_bias and 17 fill slices in four flipped rows with 0 detailed-routing violations, and the block's GDS passed LVS (177 devices) and the kit's KLayout DRC deck. ``block/README.md`` gives the run's figures.
    * - 15
      - cml_buf_1's rails were unequal: A_N had 1.86 fF of extracted wiring capacitance against 1.17 fF for A, and Y_N 2.41 fF against 1.97 fF.
      - medium
@@ -116,7 +116,7 @@ These came from measurements of the landed slices after extraction, not from rea
      - Each width has a ptap1 on VEE beside its rail via stack.
      - LVS and extraction of the three widths in ``signoff run signoff/cml.toml``.
    * - 18
-     - cml_bias's MIM blocks Metal5 over x 0.11 to 11.89 and y 2.12 to 27.14, and TopMetal1 under the top plate, so no horizontal wire on those layers crosses a bias slice.
+     - cml_bias's MIM blocks Metal5 and TopMetal1 over most of the slice (the README's template section gives the boxes of the present slice), so no horizontal wire on those layers crosses a bias slice.
      - medium
      - The README's template section lists what each slice blocks beyond the rails, and the bias datasheet says to place a bias slice at a row's end.
      - The ``lef`` check, which holds each LEF's obstructions to the layout.
@@ -130,6 +130,11 @@ These came from measurements of the landed slices after extraction, not from rea
      - high
      - The ``vce`` bench holds every logic cell twice, at its rated load and unloaded, at all three corners. The leaner fast-corner tail current of the new bias leaves 20 mV or more to spare.
      - The ``vbc_max`` and ``vce_max`` rows in ``signoff run signoff/cml.toml``; ``tests/test_vce.py`` tests the unloaded copy, and ``tests/test_fast_corner.py`` runs both measured cml_dff_1 cases on the schematics against 0.38 V.
+   * - 24
+     - Five clocked cells load each clock rail with 125 to 127 fF of pins, against the 86.8 to 88.5 fF ``max_capacitance`` of a unit cell.
+     - high
+     - cml_ls_4 drives the clock, and the block's clock is split into two nets.
+     - Open: cml_ls_4 comes in step 7. Until then the block's clock pair is a block port, and its pins load each rail with about 210 fF, which ``block/README.md`` states for the source that drives it.
 
 Cases of the second review
 --------------------------
@@ -145,7 +150,7 @@ Cases of the second review
    * - 1
      - START and enable of cml_prbs7 reach L2 inputs with no level shifter.
      - not built yet
-     - The block comes in step 3. Its rule: START and enable are L1 ports, each reaches its cml_and2_1 B input through a cml_ls_1, and the level check fails on a block port with no declared level. The case stands on ``signoff/pending``.
+     - The block comes in step 3. Its rule: START and enable are L1 ports, each reaches its cml_and2_1 B input through a cml_ls_1. The level check, ``make levels``, fails on a block port with no declared level or an unknown one, as ``tests/test_levels.py`` shows. The case stands on ``signoff/pending``.
    * - 2
      - Swing could fall below 250 mV at -40 C with every row met.
      - already handled

@@ -54,14 +54,18 @@ Beyond the rails and the VB track, a slice blocks these upper layers. Metal1 to 
 
 No horizontal Metal5 or TopMetal1 wire crosses cml_bias, so you place a bias slice at the end of a row.
 
+Each slice's LEF obstructions also hold a router at the kit's wide-metal spacing: a part of the slice's metal on Metal2 to Metal5 wider than 0.39 um that holds an obstruction gets a ring of 0.03 um, and one wider than 10 um a ring of 0.39 um, inside the slice's sides. The router keeps only 0.21 um from an obstruction, and without the rings it ran a wire 0.22 um under cml_bias's MIM plate, where the kit's DRC asks 0.60 um.
+
 ## Build and test
 
-You need a machine with the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice, Magic, Netgen, KLayout, the `signoff` command and Python 3.11. Two commands do all the set-up, including the Python environment in `.venv`. The times are those of `.ci/run` on commit f02f9cb, which ran each in turn in a fresh clone of the repository on an 8-core machine.
+You need a machine with the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice, Magic, Netgen, KLayout, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME` (default `/opt/orfs/flow`, for its OpenRCX rules of the kit), the `signoff` command and Python 3.11. Two commands do all the set-up, including the Python environment in `.venv`. The times are those of `.ci/run` on commit f02f9cb, which ran each in turn in a fresh clone of the repository on an 8-core machine.
 
 | Command | What it does | Time |
 |---|---|---|
-| `make` | installs `.venv`, draws every slice, extracts it, characterises the library at each corner and writes the Verilog models | 360 s |
-| `make check` | after `make`: runs the project's tests, one line a test, and the pair-balance check, then `signoff run signoff/cml.toml` | 430 s |
+| `make` | installs `.venv`, draws every slice, extracts it, characterises the library at each corner, writes the Verilog models and places and routes the block `cml_prbs7` (`make block`) | 360 s, before the block |
+| `make check` | after `make`: runs the project's tests, one line a test, the pair-balance check and the level check, then `signoff run signoff/cml.toml` | 430 s |
+
+`make levels` runs the project's level check, `python -m cml_slices.levels block/cml_prbs7.v`, on the block netlist. It takes the level of each cell pin from the `LEVELS` of the cell's generator and its direction from the cell's committed LEF, and prints one line for each instance and each net. It fails where a net joins L1 and L2 pins, or a block port's `(* level = "..." *)` differs from the pins it meets; where a block port declares no level or an unknown one; where an instance names a cell or a pin that the library lacks; where VB joins anything but VB pins; and on a netlist that it cannot read.
 
 Each GDS, LEF and extracted netlist is a make target of its own, so `make` redraws a slice only when its generator or a module of `cml_slices` changed, and extracts a slice only when its GDS changed. A GDS that you delete is drawn again.
 
@@ -72,6 +76,7 @@ Each GDS, LEF and extracted netlist is a make target of its own, so `make` redra
 | `build/extracted/CELL.spice` | each slice's extracted netlist; `build/signoff/extract/CELL/` holds its extraction logs |
 | `build/lib/CORNER/cml_slices_CORNER.lib` | the rebuilt Liberty of each corner; `build/characterise/CORNER/CELL/` holds one folder for each ngspice run, with its deck, log and CPU seconds |
 | `build/verilog/CELL.v` | the rebuilt Verilog models |
+| `build/block/` | the routed block: `final.def`, `final.odb`, `final.spef`, `final.gds`, the flow's log and `pair_lengths.txt`; `block/README.md` describes it |
 | `build/signoff/cml/report.json` | the verdict, checks and figures of the last sign-off run; `spec/values.csv` beside it holds every figure at every corner |
 | `cells/FAMILY/FAMILY.rst` | the datasheets, whose figure tables `make datasheets` fills from a sign-off run |
 
@@ -81,21 +86,24 @@ Three more targets keep the committed generated files current. Each generated fi
 
 | Command | When you run it |
 |---|---|
-| `make update-views` | after you change a generator, a schematic or the characteriser: copies the rebuilt LEF, Liberty and Verilog files over the committed ones |
+| `make update-views` | after you change a generator, a schematic, the characteriser or the block: copies the rebuilt LEF, Liberty and Verilog files and the block's pair report over the committed ones |
 | `make benches` | after you add a cell or change a fixture: writes `benches/vce.sp`, `benches/swing.sp`, `benches/delay.sp` and `benches/tails63.inc` |
 | `make datasheets` | after `make check` on a committed tree: fills each datasheet's figure table from `build/signoff/cml`, or writes none |
 
 `make datasheets` refuses a run that lacks `report.json`, a figure of a listed row, or a corner of the specification, and a run whose inputs differ from the commit you are on. It stamps each table with the signoff version and the commit of the run.
 
+Each datasheet's port table, between `.. begin ports` and `.. end ports`, comes from the cell's committed LEF and its generator's `LEVELS`. `make datasheets` writes every port table first, and `python -m cml_slices.datasheet --ports` writes them alone; the tests fail while a committed table differs from the one it writes.
+
 ## Adding a cell
 
-The Makefile, the bench generators, the datasheet tool and the tests all take the cell list from `[library].cells` in `signoff/cml.toml`. Adding a cell needs only these three things:
+The Makefile, the bench generators, the datasheet tool and the tests all take the cell list from `[library].cells` in `signoff/cml.toml`. Adding a cell needs only these four things:
 
 | What | Where |
 |---|---|
-| its folder | `cells/FAMILY/`: the generator `FAMILY.py`, which lists the cells it draws in `CELLS` and the logic of each in `LOGIC`, and for each cell its schematic `CELL.spice` and the generated LEF `CELL.lef` and Verilog model `CELL.v`, with the datasheet `FAMILY.rst` |
+| its folder | `cells/FAMILY/`: the generator `FAMILY.py`, which lists the cells it draws in `CELLS`, the logic of each in `LOGIC` and the level of each signal pair in `LEVELS`, and for each cell its schematic `CELL.spice` and the generated LEF `CELL.lef` and Verilog model `CELL.v`, with the datasheet `FAMILY.rst` |
 | its `[[cell]]` block | `signoff/cml.toml`, with the cell's name added to `[library].cells` |
 | its fixture | `benches/fixtures/CELL.sp`, for a cell with outputs |
+| its instance in the block | `block/cml_prbs7.v`, with the block's core widened in `block/floorplan.tcl` if the rows are full; sign-off's `routed` check fails on a row cell with devices that the block does not use |
 
 A family with several members is one generator that takes the member as a parameter, as `cells/cml_fill/cml_fill.py` takes the width. `LOGIC` gives a cell's kind from `cml_slices/logic.py` (Buffer, Latch, FlipFlop or Bias) with its pair names; the characteriser and the Verilog generator read it. A datasheet names the specification rows it shows in a comment line `.. figures: ROW ROW ...` just before its figure block. After you add the files, run `make update-views` to write the LEF, Liberty and Verilog, and `make benches` to put the fixture into the vce, swing and delay benches, and commit them.
 
