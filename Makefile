@@ -65,7 +65,7 @@ build/block/final.odb build/block/final.def build/block/final.spef &: block/flow
 		openroad -exit -no_init block/flow.tcl > build/block/flow.log 2>&1 || { tail -30 build/block/flow.log; exit 1; }
 	cat build/block/flow.time
 	grep -E "Number of violations|Total wire length =|== " build/block/flow.log | tail -8
-	@if [ -s build/block/route_drc.rpt ]; then echo "detailed routing left violations: build/block/route_drc.rpt"; exit 1; fi
+	@if [ -s build/block/route_drc.rpt ]; then echo "detailed routing left violations: build/block/route_drc.rpt"; rm -f build/block/final.odb; exit 1; fi
 
 build/block/final.gds: build/block/final.def block/merge.py $(foreach cell,$(CELLS),build/gds/$(cell).gds) | $(VENV)/installed
 	@echo "== merging the slices into the block's GDS"

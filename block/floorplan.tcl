@@ -37,7 +37,7 @@ set vcc_stripes {0.25 0.75}
 # not by initialize_floorplan, which puts the core on a whole number of rows from
 # the die's edge.
 proc make_rows {} {
-  global rows sites core_x core_y site_height die_width die_height
+  global rows sites core_x core_y core_width core_height site_height die_width die_height
   set block [ord::get_db_block]
   set site NULL
   foreach lib [[ord::get_db] getLibs] {
@@ -45,7 +45,6 @@ proc make_rows {} {
       set site $found
     }
   }
-  global core_width core_height
   $block setDieArea [odb::new_Rect 0 0 [micron $die_width] [micron $die_height]]
   $block setCoreArea [odb::new_Rect [micron $core_x] [micron $core_y] \
     [micron [expr {$core_x + $core_width}]] [micron [expr {$core_y + $core_height}]]]
@@ -140,6 +139,6 @@ proc join_rails {} {
       supply_pin $vcc $topmetal2 $x1 $bottom $x2 $top
       set first 0
     }
-    puts "VCC stripe at x = $centre joins [llength $heights] rails"
+    puts [format "VCC stripe at x = %.2f joins %d rails" $centre [llength $heights]]
   }
 }

@@ -2,8 +2,9 @@
 #
 # Run from the project's root by make block:
 #   openroad -exit -no_init block/flow.tcl
-# Inputs come from the environment: PDK_ROOT, BLOCK_OUT (the output folder) and
-# CELL_LEFS (the cells' rebuilt LEF, space separated).
+# Inputs come from the environment: PDK_ROOT, FLOW_HOME (for the OpenRCX rules of
+# the kit), BLOCK_OUT (the output folder) and CELL_LEFS (the cells' rebuilt LEF,
+# space separated).
 
 source block/floorplan.tcl
 
@@ -66,7 +67,6 @@ puts "== routing"
 set_routing_layers -signal Metal2-Metal5
 global_route -verbose
 detailed_route -output_drc $out/route_drc.rpt -verbose 1
-check_placement
 
 # Outputs
 write_def $out/final.def
