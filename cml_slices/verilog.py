@@ -1,13 +1,12 @@
 """Verilog models from the typ Liberty."""
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import library, liberty_file
+from . import levels, library, liberty_file
 from .logic import rails
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -147,13 +146,11 @@ def bare_model(cell, inputs, outputs, source, about):
 
 def lef_pins(path):
     """Return the signal pins of a LEF macro in order, with their directions."""
-    text = Path(path).read_text()
-    found = []
-    for name, block in re.findall(r"^\s*PIN\s+(\S+)(.*?)^\s*END\s+\1\b", text, re.M | re.S):
-        if re.search(r"USE\s+(POWER|GROUND)", block):
-            continue
-        direction = re.search(r"DIRECTION\s+(\w+)", block)
-        found.append((name, direction[1].lower() if direction else "inout"))
+    try:
+        macro = levels.read_lef(path)
+    except levels.LevelError as error:
+        raise VerilogError(str(error)) from None
+    found = [(pin.name, (pin.direction or "INOUT").lower()) for pin in macro.pins.values() if pin.use not in ("POWER", "GROUND")]
     if not found:
         raise VerilogError(f"{path} has no signal pin")
     return found
