@@ -83,9 +83,10 @@ benches: $(VENV)/installed
 	$(PYTHON) benches/swing.py
 	$(PYTHON) benches/delay.py
 	$(PYTHON) benches/bias_loads.py
+	$(PYTHON) benches/prbs.py
 
 # Tests and sign-off
-check: all test balance levels signoff
+check: all test balance levels remeasure signoff
 
 test: $(VENV)/installed extract
 	@echo "== running the project's tests"
@@ -102,13 +103,20 @@ levels: $(VENV)/installed
 	@echo "== checking the port levels of the block"
 	$(PYTHON) -m cml_slices.levels block/cml_prbs7.v
 
+# Every datasheet table measured again by the separate tool
+.PHONY: remeasure
+remeasure: $(VENV)/installed extract
+	@echo "== measuring every datasheet table again"
+	$(PYTHON) -m remeasure $$($(PYTHON) -m cml_slices.sheet --list)
+
 signoff: cells
 	@echo "== running sign-off"
 	$(SIGNOFF) run $(CONFIG)
 
-# Datasheet port tables, and figure tables from the last sign-off run
-datasheets: $(VENV)/installed
+# Datasheet port tables, the cells' own tables, and figure tables from the last sign-off run
+datasheets: $(VENV)/installed extract
 	$(PYTHON) -m cml_slices.datasheet --ports
+	$(PYTHON) -m cml_slices.sheet
 	$(PYTHON) -m cml_slices.datasheet build/signoff/cml
 
 lock:

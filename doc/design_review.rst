@@ -74,7 +74,7 @@ Findings of the first review
      - Maximum toggle rate is undefined for combinational cells.
      - medium
      - For those cells it is the highest clock-pattern frequency with 250 mV of swing.
-     - Open: the datasheet benches (step 4).
+     - ``python -m cml_slices.sheet`` finds the buffer's toggle entry as the highest sine clock at which its output swings 250 mV in each of 64 cycles, by bisection; ``python -m remeasure``, run by ``make check``, runs it again at 0.95 and 1.05 times the entry. ``tests/test_sheet.py`` holds the swing judge to 249 and 251 mV.
    * - 13
      - VB carries the base current of 64 tails.
      - medium

@@ -78,7 +78,8 @@ Each GDS, LEF and extracted netlist is a make target of its own, so `make` redra
 | `build/verilog/CELL.v` | the rebuilt Verilog models |
 | `build/block/` | the routed block: `final.def`, `final.odb`, `final.spef`, `final.gds`, the flow's log and `pair_lengths.txt`; `block/README.md` describes it |
 | `build/signoff/cml/report.json` | the verdict, checks and figures of the last sign-off run; `spec/values.csv` beside it holds every figure at every corner |
-| `cells/FAMILY/FAMILY.rst` | the datasheets, whose figure tables `make datasheets` fills from a sign-off run |
+| `cells/FAMILY/FAMILY.rst` | the datasheets, whose figure tables `make datasheets` fills from a sign-off run and whose cell tables it measures |
+| `build/sheet/CORNER/CELL/` and `build/remeasure/CORNER/CELL/` | one folder for each ngspice run of the datasheet tables and of their second measurement |
 
 `.ci/run` installs the system packages it uses and runs `make check` from an empty HOME.
 
@@ -87,8 +88,8 @@ Three more targets keep the committed generated files current. Each generated fi
 | Command | When you run it |
 |---|---|
 | `make update-views` | after you change a generator, a schematic, the characteriser or the block: copies the rebuilt LEF, Liberty and Verilog files and the block's pair report over the committed ones |
-| `make benches` | after you add a cell or change a fixture: writes `benches/vce.sp`, `benches/swing.sp`, `benches/delay.sp` and `benches/tails63.inc` |
-| `make datasheets` | after `make check` on a committed tree: fills each datasheet's figure table from `build/signoff/cml`, or writes none |
+| `make benches` | after you add a cell or change a fixture: writes `benches/vce.sp`, `benches/swing.sp`, `benches/delay.sp`, `benches/prbs.sp` and `benches/tails63.inc` |
+| `make datasheets` | after `make check` on a committed tree: measures each logic cell's table, and fills each datasheet's figure table from `build/signoff/cml`, or writes none |
 
 `make datasheets` refuses a run that lacks `report.json`, a figure of a listed row, or a corner of the specification, and a run whose inputs differ from the commit you are on. It stamps each table with the signoff version and the commit of the run.
 
@@ -106,6 +107,30 @@ The Makefile, the bench generators, the datasheet tool and the tests all take th
 | its instance in the block | `block/cml_prbs7.v`, with the block's core widened in `block/floorplan.tcl` if the rows are full; sign-off's `routed` check fails on a row cell with devices that the block does not use |
 
 A family with several members is one generator that takes the member as a parameter, as `cells/cml_fill/cml_fill.py` takes the width. `LOGIC` gives a cell's kind from `cml_slices/logic.py` (Buffer, Latch, FlipFlop or Bias) with its pair names; the characteriser and the Verilog generator read it. A datasheet names the specification rows it shows in a comment line `.. figures: ROW ROW ...` just before its figure block. After you add the files, run `make update-views` to write the LEF, Liberty and Verilog, and `make benches` to put the fixture into the vce, swing and delay benches, and commit them.
+
+## Datasheet tables
+
+Each logic cell's datasheet has a table of its own figures at typ and slow, between `.. begin table` and `.. end table`. `python -m cml_slices.sheet`, which `make datasheets` runs, measures it on the extracted slice and stamps it with the commit and the signoff version that extracted the netlists. It refuses a tree whose tracked files, other than datasheets, differ from HEAD. `make check` runs `python -m remeasure CELL ...` on every logic cell. That is a separate tool with its own benches, its own reader of ngspice's binary raw files and no measurement code of the kit's, and it fails where an entry differs from its table.
+
+| Condition | Value |
+|---|---|
+| load | two inputs of the cell's own size and 10 fF on each output rail |
+| drive | straight ramps of 15 ps from 0 to 100 %, L1 from VCC - 0.3 V to VCC, L2 from VCC - 1.15 V to VCC - 0.85 V |
+| bias | one cml_bias on a supply of its own; the cell has its own supply too |
+| crossings | of the differential voltage, X - X_N = 0 |
+
+| Entry | How it is found |
+|---|---|
+| swing | a 5 GHz clock pattern for 8 cycles; each output rail read 5 ps before the input crossing that launches the last rising and the last falling output; the smaller rail's swing |
+| tail_current | the current that the cell draws from its own supply at the operating point |
+| delays | from the input crossing to the output crossing, on the last rising and the last falling output of the same run; a flip-flop's or latch's clock to Q runs from the rising clock, with D changing at each falling clock, or for the latch halfway through its opaque phase; the latch's D to Q holds CK high |
+| mismatch | the rising less the falling delay |
+| toggle | the highest clock, a sine of 300 mV peak to peak a rail, at which a divide-by-2 made of the cell still divides over 64 cycles after 8 of settling, with every half period's swing at least 250 mV on each rail; for the buffer, the highest at which its output still swings 250 mV in each of the 64 cycles. Bisection from 8 to 136 GHz in 8 steps finds it to 0.5 GHz; a latch's divider is two latches in an inverting ring |
+| jitter | the 2^7-1 pattern of x^7 + x^6 + 1 from the seed of all ones at 25 Gb/s: 16 bits of settling, two periods judged. The peak-to-peak spread of the output crossings about the input's bit grid, or about the clock's rising crossings for a latch (a quarter of a bit after each data change) and a flip-flop (half a bit after) |
+
+`python -m remeasure` compares each delay within 5 % or 2 ps, whichever is larger, the mismatch and the jitter within 5 % or 0.2 ps and with the same sign, and the swing and tail current within 5 %. It does not bisect the toggle rate: the entry agrees when the cell passes at 0.95 times it and fails at 1.05 times it.
+
+`cml_slices/pattern.py` gives the pattern as bits and as a differential PWL source at a bit rate, edge time and level that you choose. The `prbs` bench of sign-off runs it at 25 Gb/s through four cml_buf_1 for the `pattern_jitter` row; its post script, `benches/prbs_jitter.py`, reads the raw file that the deck writes.
 
 ## Liberty and Verilog
 
