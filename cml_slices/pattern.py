@@ -50,6 +50,8 @@ def levels(level, vdd):
 def edges(bits, rate, edge, start=0.0):
     """Return the (time, bit) points of a pattern whose bit k spans start + k / rate to start + (k + 1) / rate.
 
+    start may be negative, as long as the first ramp begins at or after time zero.
+
     Each change is a straight ramp of `edge` seconds centred on its bit boundary, so the
     ideal crossing lies on the bit grid. A bit boundary without a change gives no point.
     """
@@ -60,8 +62,9 @@ def edges(bits, rate, edge, start=0.0):
     interval = 1.0 / rate
     if edge >= interval:
         raise PatternError(f"edge time {edge:g} s must be shorter than a bit, {interval:g} s")
-    if not isinstance(start, numbers.Real) or start < 0:
-        raise PatternError(f"start {start!r} must not be negative")
+    # Allow a part in a million of a bit for rounding
+    if not isinstance(start, numbers.Real) or start + interval - edge / 2 < -1e-6 * interval:
+        raise PatternError(f"start {start!r} puts the first ramp before time zero")
     bits = list(bits)
     if not bits or any(bit not in (0, 1) for bit in bits):
         raise PatternError("the pattern must be a non-empty list of 0 and 1")

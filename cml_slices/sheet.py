@@ -36,9 +36,9 @@ DELAY_CYCLES = 8
 DELAY_STEP = 0.5e-12
 SWING_LEAD = 5e-12
 
-# Jitter run: 16 bits of settling, two periods judged, two more bits
+# Jitter run: 32 bits of settling, two periods judged, two more bits
 BIT_RATE = 25e9
-LEAD_BITS = 16
+LEAD_BITS = 32
 JUDGED_BITS = 2 * pattern.PERIOD
 PATTERN_BITS = LEAD_BITS + JUDGED_BITS + 2
 JITTER_STEP = 1e-12
@@ -340,15 +340,9 @@ def sine(name, positive, negative, frequency, level):
 
 
 def clock_bits(count, phase):
-    """Return the bits and start of a square clock at half-bit steps that rises `phase` bits after each boundary."""
+    """Return the bits and start of a square clock at half-bit steps, low at time zero, that rises `phase` bits after each boundary."""
     half = 0.5 / BIT_RATE
-    start = (phase / BIT_RATE) % half
-    bits = [None]
-    for index in range(1, count):
-        steps = round((start + index * half - phase / BIT_RATE) / half)
-        bits.append(1 if steps % 2 == 0 else 0)
-    bits[0] = 1 - bits[1]
-    return bits, start
+    return [index % 2 for index in range(count)], phase / BIT_RATE - half
 
 
 def deck(bench, title, body, saved, stop, step):

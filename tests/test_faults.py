@@ -10,6 +10,7 @@ from conftest import ROOT, load_script
 CASES = ROOT / "tests" / "cases" / "faults"
 FAULTS = ROOT / "tests" / "faults"
 half = load_script(FAULTS / "liberty_half_delay.py")
+sheet_half = load_script(FAULTS / "datasheet_half_delay.py")
 
 
 def small(least):
@@ -47,7 +48,48 @@ def test_the_committed_patch_is_current():
     assert (FAULTS / "liberty_half_delay.patch").read_text() == text, "run python tests/faults/liberty_half_delay.py"
 
 
-@pytest.mark.parametrize("name", ["liberty_half_delay", "latch_swap_clock_data"])
+# Datasheet half delay
+def small_table(least):
+    return (CASES / "small_table.rst").read_text().replace("LEAST", f"{least:g}")
+
+
+def test_only_the_typ_clock_to_q_entries_are_halved():
+    text, halved = sheet_half.halve(small_table(9.0))
+    print(text)
+    assert halved == [9.0, 12.0]
+    assert "     - 4.5\n" in text and "     - 6\n" in text
+    assert "     - 14\n" in text and "     - 15\n" in text and "     - 0.5\n" in text
+
+
+@pytest.mark.parametrize("least, refused", [(4.0, True), (4.001, False)])
+def test_a_table_entry_at_4_ps_is_refused(tmp_path, least, refused):
+    (tmp_path / "cells" / "cml_dff_1").mkdir(parents=True)
+    (tmp_path / sheet_half.DATASHEET).write_text(small_table(least))
+    if refused:
+        with pytest.raises(sheet_half.FaultError, match="not above 4.0 ps"):
+            sheet_half.patch_text(tmp_path)
+    else:
+        _, halved = sheet_half.patch_text(tmp_path)
+        assert min(halved) == pytest.approx(least)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace(".. begin table", ".. start table"), "no table block"),
+    (lambda text: text.replace("   * - ck_q_fall", "   * - ck_q_later"), "no entry ck_q_fall"),
+    (lambda text: text.replace("     - typ", "     - nominal"), "no column typ"),
+])
+def test_a_table_without_its_block_entry_or_corner_fails(change, message):
+    with pytest.raises(sheet_half.FaultError, match=message):
+        sheet_half.halve(change(small_table(9.0)))
+
+
+def test_the_committed_table_patch_is_current():
+    text, halved = sheet_half.patch_text()
+    print(len(halved), "entries halved, the least", min(halved), "ps")
+    assert (FAULTS / "datasheet_half_delay.patch").read_text() == text, "run python tests/faults/datasheet_half_delay.py"
+
+
+@pytest.mark.parametrize("name", ["liberty_half_delay", "latch_swap_clock_data", "datasheet_half_delay"])
 def test_each_patch_applies_and_says_what_it_is(tmp_path, name):
     patch = FAULTS / f"{name}.patch"
     assert "deliberate test bug" in "".join(patch.read_text().splitlines(keepends=True)[:10]).lower()

@@ -85,6 +85,16 @@ def test_bad_rate_or_edge_fails(rate, edge, message):
     print(rate, edge, "->", error.value)
 
 
+@pytest.mark.parametrize("start, taken", [(-35e-12, True), (-35.1e-12, False)])
+def test_start_just_before_zero(start, taken):
+    # The first ramp of 10 ps centres on start + 40 ps, so it begins at zero for a start of -35 ps.
+    if taken:
+        assert edges([0, 1], 25e9, 10e-12, start)[1][0] == pytest.approx(0.0, abs=1e-18)
+    else:
+        with pytest.raises(PatternError, match="before time zero"):
+            edges([0, 1], 25e9, 10e-12, start)
+
+
 def test_edge_just_under_a_bit_is_taken():
     assert len(edges([0, 1, 0], 25e9, 39.9e-12)) == 5
 

@@ -1,0 +1,7 @@
+"""Command line entry."""
+
+import sys
+
+from .main import main
+
+sys.exit(main())

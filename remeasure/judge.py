@@ -1,0 +1,33 @@
+"""Tolerances of the entries."""
+
+# Relative tolerance of every entry
+FRACTION = 0.05
+
+# Least tolerance of delays, and of mismatch and jitter, in ps
+DELAY_FLOOR = 2.0
+SIGNED_FLOOR = 0.2
+
+
+def rule(entry, unit):
+    """Return the rule an entry is judged by: delay, signed or fraction."""
+    if entry == "jitter" or entry.endswith("_mismatch"):
+        return "signed"
+    if unit == "ps":
+        return "delay"
+    return "fraction"
+
+
+def sign(value):
+    """Return -1, 0 or 1 by the sign of a number."""
+    return (value > 0) - (value < 0)
+
+
+def agrees(entry, unit, table, measured):
+    """Return whether a measured figure agrees with the table's value."""
+    difference = abs(measured - table)
+    kind = rule(entry, unit)
+    if kind == "delay":
+        return difference <= max(FRACTION * abs(table), DELAY_FLOOR)
+    if kind == "signed":
+        return difference <= max(FRACTION * abs(table), SIGNED_FLOOR) and sign(measured) == sign(table)
+    return difference <= FRACTION * abs(table)
