@@ -54,12 +54,12 @@ Findings of the first review
      - A halved delay hides inside 5% or 2 ps.
      - medium
      - The faults halve the largest-load clock-to-Q delay of cml_dff_1.
-     - The ``liberty_half_delay`` fault of ``signoff/cml.toml`` halves every clock-to-Q delay entry of cml_dff_1 in ``lib/cml_slices_typ.lib`` and must fail ``arcs:cml_dff_1`` in ``signoff run``; ``tests/faults/liberty_half_delay.py``, which writes the patch, refuses an entry at or under 4 ps. Open: ``datasheet_half_delay`` (step 4).
+     - The ``liberty_half_delay`` fault of ``signoff/cml.toml`` halves every clock-to-Q delay entry of cml_dff_1 in ``lib/cml_slices_typ.lib`` and must fail ``arcs:cml_dff_1`` in ``signoff run``; ``tests/faults/liberty_half_delay.py``, which writes the patch, refuses an entry at or under 4 ps. The ``datasheet_half_delay`` fault halves the typ clock-to-Q delays of cml_dff_1 in its datasheet table, and ``python -m remeasure cml_dff_1 --corner typ`` must say that they differ from the datasheet; ``tests/faults/datasheet_half_delay.py`` refuses an entry at or under 4 ps too. Mismatch and jitter entries are compared within 5 % or 0.2 ps and with their sign (``tests/test_remeasure.py``).
    * - 9
      - Faults rerun whole checks.
      - medium
      - Each fault names its item.
-     - The ``latch_swap_clock_data`` and ``liberty_half_delay`` faults name their items, ``logic:cml_latch_1`` and ``arcs:cml_dff_1``, so ``signoff run`` plants each in one cell.
+     - The ``latch_swap_clock_data`` and ``liberty_half_delay`` faults name their items, ``logic:cml_latch_1`` and ``arcs:cml_dff_1``, so ``signoff run`` plants each in one cell. The ``datasheet_half_delay`` fault runs ``python -m remeasure`` on cml_dff_1 at typ alone, 4 ngspice runs.
    * - 10
      - The PRBS block feeds an L1 output into an L2 input and can lock at zero.
      - medium

@@ -130,6 +130,8 @@ Each logic cell's datasheet has a table of its own figures at typ and slow, betw
 
 `python -m remeasure` compares each delay within 5 % or 2 ps, whichever is larger, the mismatch and the jitter within 5 % or 0.2 ps and with the same sign, and the swing and tail current within 5 %. It does not bisect the toggle rate: the entry agrees when the cell passes at 0.95 times it and fails at 1.05 times it.
 
+The `datasheet_half_delay` fault of `signoff/cml.toml` halves the typ clock-to-Q entries of cml_dff_1's table, and `python -m remeasure cml_dff_1 --corner typ` must say that they differ from the datasheet. After `make datasheets` changes that table, run `python tests/faults/datasheet_half_delay.py` to write the patch again; the tests fail while the committed patch is stale.
+
 `cml_slices/pattern.py` gives the pattern as bits and as a differential PWL source at a bit rate, edge time and level that you choose. The `prbs` bench of sign-off runs it at 25 Gb/s through four cml_buf_1 for the `pattern_jitter` row; its post script, `benches/prbs_jitter.py`, reads the raw file that the deck writes.
 
 ## Liberty and Verilog

@@ -33,7 +33,7 @@ A cell has these runs at each corner. The conditions are those stated for the da
 |---|---|---|
 | delay | a 5 GHz square wave on the data pair of a buffer, or on the clock pair of a clocked cell with data that change at each falling clock, or halfway through a latch's opaque phase | delays, mismatch, swing, tail current |
 | delay_data (latch only) | the buffer's square wave on D, with CK held high | d_q delays and mismatch |
-| jitter | 288 bits of 2^7-1 at 25 Gb/s, 32 of settling,, with a 25 GHz clock on a clocked cell | jitter |
+| jitter | 288 bits of 2^7-1 at 25 Gb/s, 32 of settling, with a 25 GHz clock on a clocked cell | jitter |
 | toggle_below, toggle_above | a sine clock just below and just above the table's toggle value (see Agreement) | toggle |
 
 ## Agreement
