@@ -376,21 +376,20 @@ def differential(vectors, positive, negative):
 def delay_body(bench, copy):
     """Return the body of a delay run: 'clock' clocks the cell, 'data' holds a latch transparent."""
     logic = bench.logic
-    data = pattern.pwl
     body = []
     nodes = {logic.output: "q", logic.output + "_N": "q_n"}
     rate = 2 / DELAY_PERIOD
-    count = DELAY_CYCLES * 2 + 1
+    square = [index % 2 for index in range(2 * DELAY_CYCLES + 1)]
     if logic.kind == "buffer" or copy == "data":
-        body.append(data("d", "d", "d_n", [index % 2 for index in range(count)], rate, EDGE))
+        body.append(pattern.pwl("d", "d", "d_n", square, rate, EDGE))
         launch = ("d", "d_n")
         if logic.kind != "buffer":
             body += held("ck", "ck", "ck_n", 1, "L2")
     else:
-        # D changes at each falling clock, or for a latch in the middle of its opaque phase
+        # Change D at each falling clock, or for a latch halfway through its opaque phase
         late = DELAY_PERIOD / 4 if logic.kind == "latch" else 0.0
-        body.append(data("ck", "ck", "ck_n", [index % 2 for index in range(count)], rate, EDGE, "L2"))
-        body.append(data("d", "d", "d_n", [index % 2 for index in range(DELAY_CYCLES + 1)], rate / 2, EDGE, start=late))
+        body.append(pattern.pwl("ck", "ck", "ck_n", square, rate, EDGE, "L2"))
+        body.append(pattern.pwl("d", "d", "d_n", square[:DELAY_CYCLES + 1], rate / 2, EDGE, start=late))
         launch = ("ck", "ck_n")
     nodes.update(zip(rails(logic.data), ("d", "d_n")))
     if logic.kind != "buffer":
