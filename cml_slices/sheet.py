@@ -558,17 +558,11 @@ def signoff_version():
 
 def clean_commit(repository=ROOT):
     """Return HEAD, or fail where a tracked file other than a datasheet differs from it."""
-    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=repository,
-                             capture_output=True, text=True, check=False)
-    if changed.returncode != 0:
-        raise SheetError(f"git status failed: {changed.stderr.strip()}")
-    others = [line[3:] for line in changed.stdout.splitlines() if not line[3:].endswith(".rst")]
+    changed = datasheet._git(repository, "status", "--porcelain", "--untracked-files=no").decode()
+    others = [line[3:] for line in changed.splitlines() if not line[3:].endswith(".rst")]
     if others:
         raise SheetError(f"{', '.join(others)} differ from HEAD, so no commit can be named; commit first")
-    head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=repository, capture_output=True, text=True, check=False)
-    if head.returncode != 0:
-        raise SheetError(f"git rev-parse failed: {head.stderr.strip()}")
-    return head.stdout.strip()
+    return datasheet._git(repository, "rev-parse", "HEAD").decode().strip()
 
 
 def main(argv=None):

@@ -87,7 +87,7 @@ def swing(time, positive, negative, launches, lead=5e-12):
     return min(rails)
 
 
-def pattern_jitter(time, output, bits, interval, first=16, last=269):
+def pattern_jitter(time, output, bits, interval, first, last):
     """Return the peak-to-peak delay from each judged bit boundary with a change to the next output crossing.
 
     The output must cross once for each input change after `first` bits, or the delays

@@ -360,7 +360,7 @@ def test_pattern_jitter_is_the_spread_of_the_judged_delays(order):
 
     points, _ = pattern_output(bits, delay)
     time, output = wave(points, len(bits) * UI)
-    found = waves.pattern_jitter(time, output, bits, UI)
+    found = waves.pattern_jitter(time, output, bits, UI, 16, 269)
     print(f"{order}: jitter {found * 1e12:.3f} ps")
     assert found == pytest.approx(5e-12, abs=1e-16)
 
@@ -372,7 +372,7 @@ def test_pattern_jitter_fails_when_an_output_crossing_is_missing():
     time, output = wave(toggles(bool(bits[0]), [k * UI + 10e-12 for k in changes]), len(bits) * UI)
     print("one output edge dropped near the end")
     with pytest.raises(waves.MeasureError, match="output crossings after 16 bits"):
-        waves.pattern_jitter(time, output, bits, UI)
+        waves.pattern_jitter(time, output, bits, UI, 16, 269)
 
 
 def clocked_waves(bits, phase, delays, extra=()):
@@ -867,7 +867,7 @@ def test_pattern_jitter_of_an_rc_matches_the_step_response(tmp_path, ngspice):
                       "save v(in) v(out) v(mid)", f"tran 0.05p {stop:.15g} 0 0.05p", "write run.raw v(in) v(out) v(mid)", "quit", ".endc", ".end"]) + "\n"
     outcome = runner.simulate(benches.Bench("rc", "none", "rc", deck, stop, ["v(out)", "v(mid)"]), tmp_path / "rc")
     found = outcome.waves
-    measured = waves.pattern_jitter(found["time"], found["v(out)"] - found["v(mid)"], bits, UI)
+    measured = waves.pattern_jitter(found["time"], found["v(out)"] - found["v(mid)"], bits, UI, 16, 269)
 
     # Take the spread between the longest run (settled) and a single bit
     hand = tau * math.log(2) - tau * math.log(2 - 2 * math.exp(-UI / tau))
