@@ -83,6 +83,7 @@ benches: $(VENV)/installed
 	$(PYTHON) benches/swing.py
 	$(PYTHON) benches/delay.py
 	$(PYTHON) benches/bias_loads.py
+	$(PYTHON) benches/startup.py
 	$(PYTHON) benches/prbs.py
 
 # Tests and sign-off

@@ -16,7 +16,7 @@ set core_width [expr {$sites * $site_width}]
 set core_height [expr {$rows * $site_height}]
 set die_width [expr {$core_x + $core_width + $margin}]
 set die_height [expr {$core_y + $core_height + $core_y}]
-set bias_width [expr {9 * $site_width}]
+set bias_width [expr {10 * $site_width}]
 
 # Target density of global placement; at 0.7 its first pass stops at once with
 # the cells heaped in the middle.

@@ -9,15 +9,18 @@ from cml_slices.logic import Bias
 
 NAME = "cml_bias"
 
-# Nine sites. Each npn13G2 ring of one emitter is 6.70 um wide and Q2's, of
+# Ten sites. Each npn13G2 ring of one emitter is 6.70 um wide and Q2's, of
 # eight, is 19.65 um long. Eight sites hold two rings side by side, and so
-# only five of the six rings of one emitter beside Q2.
-SITES = 9
+# only five of the six rings of one emitter beside Q2. The tenth site holds the bleed RC.
+SITES = 10
 PORTS = ["VCC", "VEE", "VB"]
 
 # Resistor sizes (w, l), as in the schematic
-FEED = (0.5, 8.0)
+FEED = (0.5, 6.0)
+DIODE_FEED = (1.0, 0.9)
 HELPER_BASE = (1.0, 0.74)
+HELPER_BYPASS = (0.5, 5.0)
+BLEED = (0.5, 12.0)
 SENSE_LOAD = (0.5, 20.0)
 SENSE_EMITTER = (0.5, 5.0)
 UPPER_ARM = (0.5, 4.0)
@@ -33,27 +36,35 @@ LEFT, RIGHT = 3.55, 10.65
 # Resistor columns right of the npn13G2, as the left edges of their bodies.
 # Each keeps 0.45 um of SalBlock (Sal.b) from the next. BAND is the lowest
 # body edge above Q2, whose ring keeps EXTB.c from the resistors' EXTBlock.
-COLUMN_A, COLUMN_B, COLUMN_C, COLUMN_D, COLUMN_E = 14.6, 16.45, 17.8, 19.15, 20.5
+COLUMN_A, COLUMN_B, COLUMN_C, COLUMN_D, COLUMN_E, COLUMN_F = 14.6, 16.45, 17.8, 19.15, 20.5, 21.85
 BAND = 8.45
 
 # Vertical Metal3 runs: BM down to Q2, VEE up to QA, E2 down to Q2, X up to the Miller MIM
 BM_X, VEE_X, E2_X = 12.2, 13.4, 15.1
 
-# Horizontal runs: the VEE bus in Metal2, the BM run in Metal2 and the X run in Metal3
+# Horizontal runs: the VEE bus in Metal2, the BM run in Metal2, the X run in
+# Metal3, the DA run in Metal1 over the top row, and the D run in Metal2 below RS's rail tap
 VEE_BUS, BM_RUN, X_RUN = 7.5, 16.6, 20.92
+DA_RUN, D_RUN = 27.9, 28.0
 
-# VB MIM. Its Metal5 plate reaches 0.11 um from the left side, and its lower
-# edge keeps MIM.e (0.6 um) from the VEE rail. The PCell puts fifteen columns
-# of Vmim cuts in this width, which keeps the TopMetal1 plate more than 0.82 um
-# (half of TM1.b) inside both sides, so that two bias slices may abut. From
-# 20.04 um wide it draws sixteen, whose plate comes within 0.72 um of a side.
-MIM_LEFT, MIM_BOTTOM = 0.71, 2.6
-MIM_SIZE = (20.03, 17.45)
+# VB MIMs of equal area. Both Metal5 plates reach 0.11 um from the left side
+# and the PCell keeps each TopMetal1 plate more than 0.82 um (half of TM1.b)
+# inside both sides, so that two bias slices may abut. The VEE-side MIM's lower
+# edge keeps MIM.e (0.6 um) from the VEE rail, and the VCC-side MIM's upper
+# edge as much from the VCC rail's TopMetal1.
+VEE_MIM_LEFT, VEE_MIM_BOTTOM = 0.71, 2.6
+VEE_MIM_SIZE = (22.4, 7.8)
+VCC_MIM_LEFT, VCC_MIM_BOTTOM = 0.71, 11.64
+VCC_MIM_SIZE = (10.92, 16.0)
 
-# Miller MIM, in the top right corner. Its TopMetal1 plate ends 1.64 um
-# (TM1.b) below the VCC rail and 0.82 um inside the right side.
-MILLER_LEFT, MILLER_BOTTOM = 15.66, 21.48
-MILLER_SIZE = (5.2, 5.2)
+# Top of the Metal5 sheet that joins the VB plates to the VB stacks of RL and RA
+VB_SHEET_TOP = 19.8
+
+# Miller MIM, over the resistor columns. Its TopMetal1 plate ends 1.64 um
+# (TM1.b) below the VCC rail, its Metal5 plate keeps M5.b from the VB sheet
+# below and from the landing's pad on its left, and reaches 0.14 um from the right side.
+MILLER_LEFT, MILLER_BOTTOM = 15.36, 20.68
+MILLER_SIZE = (7.8, 6.0)
 
 # TopVia1 from the Miller MIM's top plate down to node D, left of the MIM
 LANDING = (14.0, 24.1)
@@ -83,6 +94,14 @@ def middle(box):
     return centre.x, centre.y
 
 
+def mim(s, x, y, size):
+    """Place a cap_cmim with its MIM's lower left at (x, y); return its TopMetal1 and Metal5 plates."""
+    capacitor, place = s.device("cmim", x, y, w=size[0], l=size[1])
+    top = capacitor.dbbox_per_layer(s.layer("TopMetal1")).transformed(place)
+    bottom = capacitor.dbbox_per_layer(s.layer("Metal5")).transformed(place)
+    return top, bottom
+
+
 def build():
     """Draw cml_bias."""
     s = Slice(NAME, SITES, ports=PORTS)
@@ -101,30 +120,39 @@ def build():
     delta = s.resistor("rppd", COLUMN_A, BAND, *DELTA)
     emitter = s.resistor("rppd", COLUMN_A, 11.07, *EMITTER)
     helper_base = s.resistor("rppd", COLUMN_A, 25.29, *HELPER_BASE)
+    diode_feed = s.resistor("rppd", COLUMN_A, 27.65, *DIODE_FEED)
     reference_load = s.resistor("rppd", COLUMN_B, BAND, *REFERENCE_LOAD)
     sense_emitter = s.resistor("rppd", COLUMN_C, BAND, *SENSE_EMITTER)
     upper_arm = s.resistor("rppd", COLUMN_C, 15.07, *UPPER_ARM)
+    helper_bypass = s.resistor("rppd", COLUMN_C, 20.69, *HELPER_BYPASS)
     sense_load = s.resistor("rppd", COLUMN_D, BAND, *SENSE_LOAD)
     lower_arm = s.resistor("rppd", COLUMN_E, 2.05, *LOWER_ARM)
     feed = s.resistor("rppd", COLUMN_E, 21.2, *FEED)
+    bleed = s.resistor("rppd", COLUMN_F, 7.78, *BLEED)
     tie = s.tap(COLUMN_E, 0.3)
 
-    # MIMs and their TopMetal1 plates
-    capacitor, place = s.device("cmim", MIM_LEFT, MIM_BOTTOM, w=MIM_SIZE[0], l=MIM_SIZE[1])
-    plate = capacitor.dbbox_per_layer(s.layer("TopMetal1")).transformed(place)
-    vb_bottom = capacitor.dbbox_per_layer(s.layer("Metal5")).transformed(place)
-    miller, place = s.device("cmim", MILLER_LEFT, MILLER_BOTTOM, w=MILLER_SIZE[0], l=MILLER_SIZE[1])
-    miller_plate = miller.dbbox_per_layer(s.layer("TopMetal1")).transformed(place)
-    miller_bottom = miller.dbbox_per_layer(s.layer("Metal5")).transformed(place)
+    # MIMs and their plates: C to VEE at the foot, CU to VCC at the top left, CM at the top right
+    vee_plate, vee_bottom = mim(s, VEE_MIM_LEFT, VEE_MIM_BOTTOM, VEE_MIM_SIZE)
+    vcc_plate, vcc_bottom = mim(s, VCC_MIM_LEFT, VCC_MIM_BOTTOM, VCC_MIM_SIZE)
+    miller_plate, miller_bottom = mim(s, MILLER_LEFT, MILLER_BOTTOM, MILLER_SIZE)
 
-    # VCC: helper diode collector and base, feed resistor
+    # Node DA: helper diode collector and base, over the top row to RS
     x = 1.5
     s.box("Metal1", x - 0.15, helper_diode["B"].bottom, helper_diode["B"].left, helper_diode["B"].top)
     s.box("Metal1", x - 0.15, helper_diode["C"].bottom, helper_diode["C"].left, helper_diode["C"].top)
-    pad = s.vcc_tap(x)
-    s.box("Metal1", x - 0.15, helper_diode["B"].bottom, x + 0.15, pad.top)
-    x = middle(feed["top"])[0]
-    s.vcc_tap(x)
+    vertical(s, "Metal1", x, helper_diode["B"].bottom, DA_RUN + 0.15)
+    head = diode_feed["bottom"]
+    x_end = head.left - 0.3
+    horizontal(s, "Metal1", x - 0.15, x_end + 0.15, DA_RUN)
+    vertical(s, "Metal1", x_end, head.bottom, DA_RUN + 0.15)
+    s.box("Metal1", x_end - 0.15, head.bottom, head.left + 0.1, head.top)
+
+    # VCC: rail taps of RS and RF
+    head = diode_feed["top"]
+    s.vcc_tap(middle(head)[0])
+    head = feed["top"]
+    pad = s.vcc_tap(middle(head)[0])
+    s.box("Metal1", head.left, head.bottom, head.right, pad.top)
 
     # Node HC: helper diode emitter to the helper collector
     x, y = 8.0, middle(helper["C"])[1]
@@ -133,15 +161,22 @@ def build():
     via(s, "Via1", x, y)
     horizontal(s, "Metal1", x, helper["C"].left + 0.1, y, width=0.24)
 
+    # Node HC: on in Metal3 to the top of RP
+    via(s, "Via2", x, y)
+    head = helper_bypass["top"]
+    x_end, y_end = middle(head)
+    horizontal(s, "Metal3", x - 0.15, x_end + 0.15, y)
+    vertical(s, "Metal3", x_end, y_end, y + 0.15)
+    s.drop(x_end, y_end)
+
     # Node XB: helper base to the base stopper
     head = helper_base["bottom"]
     s.box("Metal1", helper["B"].right - 0.1, helper["B"].bottom, head.left + 0.1, helper["B"].top)
 
-    # VB: helper emitter down to the VB MIM's Metal5 plate
+    # VB: helper emitter up to the VCC-side MIM's Metal5 plate
     x = 12.3
-    s.box("Metal2", helper["E"].right - 0.1, 25.5, x + 0.15, 25.8)
-    vertical(s, "Metal2", x, 19.65, 25.8)
-    s.stack("Metal2", "Metal5", x - 0.25, 19.65, x + 0.25, 20.15)
+    s.box("Metal2", helper["E"].right - 0.1, 25.5, x + 0.25, 25.8)
+    s.stack("Metal2", "Metal5", x - 0.25, 25.4, x + 0.25, 25.9)
 
     # VB: Q2 collector, and the VB ends of RD, RL and RA, each up to the plate
     for x in (6.0, 9.0):
@@ -152,6 +187,9 @@ def build():
     s.stack("Metal1", "Metal5", head.left - 0.02, head.bottom - 0.1, head.right + 0.02, head.top + 0.1)
     head = upper_arm["top"]
     s.stack("Metal1", "Metal5", head.left - 0.02, head.bottom - 0.1, head.right + 0.02, head.top + 0.1)
+
+    # VB: lower end of RP onto the top of RA
+    s.box("Metal1", head.left, head.bottom, head.right, helper_bypass["bottom"].top)
 
     # Node X: QC collector and base, then the X run to RF, RH and the Miller MIM
     x = 1.5
@@ -179,6 +217,14 @@ def build():
     vertical(s, "Metal1", x, y, middle(amplifier["C"])[1])
     s.box("Metal1", x - 0.15, amplifier["C"].bottom, amplifier["C"].left + 0.1, amplifier["C"].top)
 
+    # Node CC: up in Metal3 and across to the top of RC
+    via(s, "Via2", x, y)
+    head = bleed["top"]
+    x_end, y_end = middle(head)
+    vertical(s, "Metal3", x, y, y_end + 0.15)
+    horizontal(s, "Metal3", x - 0.15, x_end + 0.15, y_end)
+    s.drop(x_end, y_end)
+
     # Node D: QR collector, QA base, RD and the Miller MIM's top plate
     x = 6.2
     s.box("Metal1", sense["C"].right - 0.1, sense["C"].bottom, x + 0.15, sense["C"].top)
@@ -198,8 +244,9 @@ def build():
     head = sense_load["top"]
     x, y = middle(head)
     via(s, "Via1", x, y)
-    horizontal(s, "Metal2", landing_x - 0.15, x, y)
-    vertical(s, "Metal2", landing_x, landing_y, y)
+    vertical(s, "Metal2", x, D_RUN, y)
+    horizontal(s, "Metal2", landing_x - 0.15, x + 0.15, D_RUN)
+    vertical(s, "Metal2", landing_x, landing_y, D_RUN)
 
     # Node C1: QR base, Q1 collector and RL
     x = 7.0
@@ -255,11 +302,14 @@ def build():
     s.box("Metal1", pad.right - 0.1, pad.bottom, tie.left + 0.1, tie.top)
     s.box("Metal1", head.left, tie.bottom, head.right, head.top)
 
-    # VEE: bus along the foot of the resistor columns, to RT, R1 and QA's emitter
+    # VEE: bus along the foot of the resistor columns, to RT, R1, RC and QA's emitter
     x, y = middle(head)
     s.cut("Via1", x, y)
     vertical(s, "Metal2", x, head.bottom, VEE_BUS)
-    horizontal(s, "Metal2", VEE_X - 0.15, x + 0.15, VEE_BUS)
+    head = bleed["bottom"]
+    x_end, y_end = middle(head)
+    horizontal(s, "Metal2", VEE_X - 0.15, x_end + 0.15, VEE_BUS)
+    s.cut("Via1", x_end, y_end)
     head = sense_emitter["bottom"]
     x, y = middle(head)
     s.cut("Via1", x, y)
@@ -275,18 +325,30 @@ def build():
 
     # MIM plates against the rails, the sides and each other
     space = rules.get("TopMetal1.space")
-    if template.VCC_RAIL[0] - miller_plate.top < space - 1e-6 or miller_plate.bottom - plate.top < space - 1e-6:
-        raise ValueError(f"{NAME}: the MIM top plates {plate} and {miller_plate} break TM1.b")
-    if plate.left < space / 2 - 1e-6 or s.width - miller_plate.right < space / 2 - 1e-6:
-        raise ValueError(f"{NAME}: a MIM top plate lies under half of TM1.b from a side")
-    if miller_bottom.bottom - vb_bottom.top < rules.get("Metal5.space") - 1e-6:
-        raise ValueError(f"{NAME}: the Miller MIM's Metal5 plate meets the VB plate")
-    if s.width - miller_bottom.right < template.SIDE_KEEPOUT - 1e-6:
-        raise ValueError(f"{NAME}: the Miller MIM's Metal5 plate {miller_bottom} reaches the side")
+    tab_left = landing_x - reach
+    if template.VCC_RAIL[0] - miller_plate.top < space - 1e-6 or miller_plate.bottom - vee_plate.top < space - 1e-6:
+        raise ValueError(f"{NAME}: the MIM top plates {vee_plate} and {miller_plate} break TM1.b")
+    if vcc_plate.bottom - vee_plate.top < space - 1e-6 or tab_left - vcc_plate.right < space - 1e-6:
+        raise ValueError(f"{NAME}: the VCC-side MIM's top plate {vcc_plate} breaks TM1.b")
+    for top in (vee_plate, vcc_plate, miller_plate):
+        if top.left < space / 2 - 1e-6 or s.width - top.right < space / 2 - 1e-6:
+            raise ValueError(f"{NAME}: the MIM top plate {top} lies under half of TM1.b from a side")
+    metal5_space = rules.get("Metal5.space")
+    if miller_bottom.bottom - VB_SHEET_TOP < metal5_space - 1e-6 or miller_bottom.left - vcc_bottom.right < metal5_space - 1e-6:
+        raise ValueError(f"{NAME}: the Miller MIM's Metal5 plate meets a VB plate")
+    for bottom in (vee_bottom, vcc_bottom, miller_bottom):
+        if bottom.left < template.SIDE_KEEPOUT - 1e-6 or s.width - bottom.right < template.SIDE_KEEPOUT - 1e-6:
+            raise ValueError(f"{NAME}: the MIM's Metal5 plate {bottom} reaches a side")
 
-    # VB MIM: top plate to the VEE rail. Draw the strap as wide as the top
+    # VB: Metal5 sheet over the VEE-side plate, up to the VB stacks of RL and RA
+    s.box("Metal5", vee_bottom.left, vee_bottom.bottom, vee_bottom.right, VB_SHEET_TOP)
+
+    # VEE-side MIM: top plate to the VEE rail. Draw the strap as wide as the top
     # plate: a narrower one leaves a notch under TM1.b between the plate and the rail.
-    s.box("TopMetal1", plate.left, template.VEE_RAIL[0], plate.right, plate.bottom + 0.5)
+    s.box("TopMetal1", vee_plate.left, template.VEE_RAIL[0], vee_plate.right, vee_plate.bottom + 0.5)
+
+    # VCC-side MIM: top plate up to the TopMetal1 under the VCC rail, as wide as the plate
+    s.box("TopMetal1", vcc_plate.left, vcc_plate.top - 0.5, vcc_plate.right, template.VCC_RAIL[0])
     return s
 
 

@@ -1,16 +1,23 @@
 * cml_bias: VB for unit tails of 1 mA, from a reference that does not follow VCC
-* The reference core runs from VB itself, so only QA and QH see VCC. VB settles where
+* The reference core runs from VB itself. VB settles where
 * VB = (1 + RA / RB) (Vbe(Q1) + (I1 + I2) R1): Q1 gives the falling Vbe, Q2 of eight
 * emitters adds a current that rises with temperature, and the sum holds the tail
-* current flat. QR senses Q1's collector and drives QA, which pulls down the base of
-* the beta helper QH. QC keeps QA's Vce under 1.5 V, DH keeps QH's, and RH stops QH's base.
+* current flat. QR senses Q1's collector and drives QA, which pulls down node X, the base
+* of the beta helper QH; RH stops QH's base. QC keeps QA's Vce under 1.5 V, and RS and DH
+* keep QH's. RP feeds VB from QH's collector, so that VB holds up while X settles after a
+* fast VCC ramp, and RC keeps QC conducting, so that QA's Vce stays under 1.5 V while VCC
+* ramps slowly. VB has two MIMs of equal area, C to VEE and CU to VCC, so that a fast VCC
+* ramp pulls VB up with it.
 .subckt cml_bias VCC VEE VB
-XRF VCC X VEE rppd w=0.5u l=8u
-XDH VCC VCC HC VEE npn13G2 Nx=1
+XRF VCC X VEE rppd w=0.5u l=6u
+XRS VCC DA VEE rppd w=1u l=0.9u
+XDH DA DA HC VEE npn13G2 Nx=1
 XRH X XB VEE rppd w=1u l=0.74u
 XQH HC XB VB VEE npn13G2 Nx=1
+XRP HC VB VEE rppd w=0.5u l=5u
 XQC X X CC VEE npn13G2 Nx=1
 XQA CC D VEE VEE npn13G2 Nx=1
+XRC CC VEE VEE rppd w=0.5u l=12u
 XRD VB D VEE rppd w=0.5u l=20u
 XQR D C1 ER VEE npn13G2 Nx=1
 XRT ER VEE VEE rppd w=0.5u l=5u
@@ -21,8 +28,9 @@ XQ1 C1 BM E VEE npn13G2 Nx=1
 XQ2 VB BM E2 VEE npn13G2 Nx=8
 XR2 E2 E VEE rppd w=1u l=1u
 XR1 E VEE VEE rppd w=1u l=3u
-* CM, across QA, sets the loop's dominant pole; without it the loop rings and VB swings 0.5 to 0.7 V after a load step.
-XCM D X cap_cmim w=5.2u l=5.2u
-* The MIM lists its top plate (TopMetal1, on VEE) first, as Magic's LVS wants.
-XC VEE VB cap_cmim w=20.03u l=17.45u
+* CM, across QA, sets the loop's dominant pole.
+XCM D X cap_cmim w=7.8u l=6.0u
+* Each MIM lists its top plate (TopMetal1) first, as Magic's LVS wants: C's top plate is on VEE, CU's on VCC.
+XC VEE VB cap_cmim w=22.4u l=7.8u
+XCU VCC VB cap_cmim w=10.92u l=16u
 .ends cml_bias

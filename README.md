@@ -7,7 +7,7 @@ placeable-cml-slices is a kit of series-gated current-mode logic cells on the np
 | Cell | Function | Ports | Width (sites) | Area (um2) |
 |---|---|---|---|---|
 | cml_fill_1, _2, _4 | rails, VB and a substrate tie, to keep rows continuous | VCC VEE VB | 1, 2, 4 | 72.6, 145.2, 290.3 |
-| cml_bias | VB for up to 64 unit tails of 1 mA, from a reference that does not follow VCC, with MIM decoupling | VCC VEE VB | 9 | 653.2 |
+| cml_bias | VB for up to 64 unit tails of 1 mA, from a reference that does not follow VCC, with MIM decoupling | VCC VEE VB | 10 | 725.8 |
 | cml_term50 | 50 ohm termination of each rail of a pair to VCC | P P_N VCC VEE VB | 3 | 217.7 |
 | cml_buf_1 | CML buffer, L1 in, L1 out, one unit tail | A A_N Y Y_N VCC VEE VB | 6 | 435.5 |
 | cml_latch_1 | series-gated D latch, transparent while CK is high, one unit tail | D D_N CK CK_N Q Q_N VCC VEE VB | 6 | 435.5 |
@@ -50,7 +50,7 @@ Beyond the rails and the VB track, a slice blocks these upper layers. Metal1 to 
 | cml_buf_1 | also the VB via pad, x = 8.45 to 8.75, y = 3.95 to 4.45 | the same pads | the rails |
 | cml_latch_1 | also the VB via pad, x = 6.45 to 6.75, y = 3.95 to 4.45 | the same pads | the rails |
 | cml_dff_1 | also two VB via pads, x = 6.45 to 6.75 and 20.85 to 21.15, y = 3.95 to 4.45 | the same pads | the rails |
-| cml_bias | also the pads of its via stacks to Metal5 and TopMetal1 | the MIM bottom plate (VB), x = 0.11 to 21.34, y = 2.00 to 20.65; the Miller MIM's bottom plate, x = 15.06 to 21.46, y = 20.88 to 27.28 | the MIM top plate (VEE), x = 1.28 to 20.18, y = 2.00 to 19.52; the Miller MIM's top plate and its strap, x = 13.32 to 20.78, y = 21.56 to 26.60 |
+| cml_bias | also the pads of its via stacks to Metal5 and TopMetal1 | the MIM bottom plates and the sheet that joins them (VB), x = 0.11 to 23.71, y = 2.00 to 19.80, and x = 0.11 to 12.23, y = 2.00 to 28.24; the Miller MIM's bottom plate, x = 14.75 to 23.76, y = 20.08 to 27.28 | the top plate of MIM C and its strap (VEE), x = 1.20 to 22.62, y = 2.00 to 10.28; the top plate of MIM CU and its strap (VCC), x = 1.13 to 11.21, y = 12.08 to 28.24; the Miller MIM's top plate and its strap, x = 13.32 to 23.04, y = 21.16 to 26.20 |
 
 No horizontal Metal5 or TopMetal1 wire crosses cml_bias, so you place a bias slice at the end of a row.
 
@@ -88,7 +88,7 @@ Three more targets keep the committed generated files current. Each generated fi
 | Command | When you run it |
 |---|---|
 | `make update-views` | after you change a generator, a schematic, the characteriser or the block: copies the rebuilt LEF, Liberty and Verilog files and the block's pair report over the committed ones |
-| `make benches` | after you add a cell or change a fixture: writes `benches/vce.sp`, `benches/swing.sp`, `benches/delay.sp`, `benches/prbs.sp` and `benches/tails63.inc` |
+| `make benches` | after you add a cell or change a fixture: writes `benches/vce.sp`, `benches/swing.sp`, `benches/delay.sp`, `benches/prbs.sp`, `benches/startup.sp` and `benches/tails63.inc` |
 | `make datasheets` | after `make check` on a committed tree: measures each logic cell's table, and fills each datasheet's figure table from `build/signoff/cml`, or writes none |
 
 `make datasheets` refuses a run that lacks `report.json`, a figure of a listed row, or a corner of the specification, and a run whose inputs differ from the commit you are on. It stamps each table with the signoff version and the commit of the run.
