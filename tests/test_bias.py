@@ -101,9 +101,9 @@ def test_load_regulation_is_a_small_positive_change(bench):
 def test_load_include_is_current():
     module = load_script(ROOT / "benches" / "bias_loads.py")
     committed = (ROOT / "benches" / "tails63.inc").read_text()
-    print("benches/tails63.inc holds", committed.count(" vb cml_buf_1"), "buffers")
+    print(committed)
     assert committed == module.text()
-    assert committed.count(" vb cml_buf_1") == 63
+    assert "fmore vb 0 vsense 62" in committed.splitlines()
 
 
 # Loop stability

@@ -1,6 +1,7 @@
 """Cases of the fast corner, before and after the reference bias."""
 
 import re
+import shutil
 
 import pytest
 
@@ -72,6 +73,7 @@ def test_flip_flop_vbc_case(ngspice, name, vdd, temp, load, before):
     folder.mkdir(parents=True, exist_ok=True)
     bench = folder / "vce_dff.sp"
     bench.write_text(vce.deck(blocks={"cml_dff_1": vce.fixtures()["cml_dff_1"]}))
+    shutil.copy(ROOT / "benches" / "tails63.inc", folder)
     deck = spice.compose(bench, corner(name), [BIAS, BUFFER, FLIP_FLOP], vdd=vdd, temp=temp)
     log = spice.simulate(deck, folder)
     prefix = "xdff_dut" + (vce.UNLOADED if load == "unloaded" else "")

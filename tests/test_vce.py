@@ -1,5 +1,6 @@
 """Vce bench generator."""
 
+import importlib.util
 import re
 import subprocess
 
@@ -161,3 +162,147 @@ def test_deck_holds_each_cell_loaded_and_unloaded():
         tests = re.findall(rf"^(x\w+_dut\w*) .* {name}$", text, re.M)
         print(name, tests)
         assert len(tests) == 2 and tests[1] == tests[0] + vce.UNLOADED
+
+
+# Bias cases
+def measured(text):
+    """Return the paths of the HBTs that a deck's control lines measure."""
+    return set(re.findall(r"^\* (\S+): C ", text, re.M))
+
+
+def hbt_names(subcircuits, cell):
+    """Return the instance names of the npn13G2 directly in one cell."""
+    return [i.name.lower() for i in subcircuits[cell].instances if i.model.lower() == vce.HBT]
+
+
+def test_deck_holds_both_bias_cases():
+    text = vce.deck()
+    lines = text.splitlines()
+    cases = [line for line in lines if re.match(r"^x\S+ .* cml_bias$", line)]
+    print("bias slices", cases)
+    assert "xbias vcc 0 vb cml_bias" in lines
+    assert "xbias_tail1 vcc 0 vb_tail1 cml_bias" in lines
+    assert "xbias_tail64 vcc 0 vb_tail64 cml_bias" in lines
+    assert "xtail1 vcc tail1_a_n tail1_y tail1_y_n vcc 0 vb_tail1 cml_buf_1" in lines
+    assert "xtail64 vcc tail64_a_n tail64_y tail64_y_n vcc 0 vb_tail64 cml_buf_1" in lines
+    assert "xtail64_more vcc tail64_a_n vcc vb_tail64 tails63" in lines
+    assert ".include tails63.inc" in lines
+    assert "vtail1_n vcc tail1_a_n 0.3" in lines and "vtail64_n vcc tail64_a_n 0.3" in lines
+
+
+def test_each_vb_net_starts_at_the_same_value():
+    lines = vce.deck().splitlines()
+    starts = [line for line in lines if line.startswith(".nodeset")]
+    print("starts", starts)
+    for net in ("vb", "vb_tail1", "vb_tail64"):
+        assert sum(f"v({net})={vce.VB_START}" in line.split() for line in starts) == 1
+
+
+def test_no_start_writes_no_nodeset(monkeypatch):
+    monkeypatch.setattr(vce, "VB_START", None)
+    lines = vce.bias_cases()
+    print("\n".join(lines))
+    assert not [line for line in lines if line.startswith(".nodeset")]
+    assert any(line.endswith(" tails63") for line in lines)
+
+
+def test_deck_measures_both_biases_and_the_multiplied_tail():
+    subcircuits = vce.read_cells()
+    found = measured(vce.deck())
+    bias = hbt_names(subcircuits, "cml_bias")
+    buffer = hbt_names(subcircuits, "cml_buf_1")
+    print("cml_bias HBTs", bias, "cml_buf_1 HBTs", buffer)
+    assert bias and buffer
+    # The multiplied tail's copy sits at the real tail's nodes, so only the real one is measured.
+    for prefix, names in (("xbias_tail1", bias), ("xbias_tail64", bias), ("xbias", bias),
+                          ("xtail1", buffer), ("xtail64", buffer)):
+        missing = [f"{prefix}.{name}" for name in names if f"{prefix}.{name}" not in found]
+        assert not missing, missing
+
+
+def test_header_counts_each_measured_hbt_once():
+    text = vce.deck()
+    count = int(re.search(r"^\* (\d+) npn13G2 in \d+ top-level instances\.$", text, re.M).group(1))
+    print("header", count, "measured", text.count("let vce_now"))
+    assert count == text.count("let vce_now") == len(measured(text))
+
+
+def test_good_bias_case_is_measured():
+    cases = (CASES / "vce" / "bias_good.sp").read_text().splitlines()
+    found = measured(vce.deck(cases=cases))
+    print(sorted(name for name in found if "case" in name))
+    assert "xcase_more.xqt" in found and "xbias_case.xqa" in found
+
+
+@pytest.mark.parametrize("name, message", [
+    ("bias_empty_multiplier.sp", "garbled parameter"),
+    ("bias_word_multiplier.sp", "multiplier 'sixty-three'"),
+    ("bias_zero_multiplier.sp", "multiplier '0'"),
+    ("bias_split_multiplier.sp", "after a parameter"),
+])
+def test_garbled_multiplier_fails(name, message):
+    cases = (CASES / "vce" / name).read_text().splitlines()
+    print("expecting", message, "from", name)
+    with pytest.raises(vce.NetlistError, match=message):
+        vce.deck(cases=cases)
+
+
+@pytest.mark.parametrize("tails", [0, -1, 1.5, 2, 63])
+def test_bias_case_of_another_count_fails(tails):
+    print("tails", tails)
+    with pytest.raises(vce.NetlistError, match="1 or 64 unit tails"):
+        vce.bias_case(tails)
+
+
+def test_bias_case_naming_no_cell_fails():
+    cases = ["xbias_case vcc 0 vb_case cml_bias", "xcase vcc a y y_n vcc 0 vb_case cml_nothing"]
+    with pytest.raises(vce.NetlistError, match="names no cell"):
+        vce.deck(cases=cases)
+
+
+# Multiplied tail study
+def load_study():
+    """Import the study's script under a name of its own."""
+    path = ROOT / "studies" / "multiplied_tail" / "run.py"
+    spec = importlib.util.spec_from_file_location("multiplied_tail_run", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+study = load_study()
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("step, within", [(0.99e-3, True), (1.01e-3, False)])
+def test_study_limit(sign, step, within):
+    # The multiplied case above the real one, then below it
+    real = {"vb_v": 1.4}
+    multiplied = {"vb_v": 1.4 + sign * step}
+    difference, passed = study.compare(real, multiplied)
+    print(f"difference {difference:.3f} mV, within {passed}")
+    assert passed is within
+    assert difference == pytest.approx(sign * step * 1e3)
+
+
+@pytest.mark.parametrize("real, multiplied", [
+    ({}, {"vb_v": 1.4}),
+    ({"vb_v": 1.4}, {}),
+    ({"vb_v": 1.4}, {"vb_v": float("nan")}),
+    ({"more_ua": 61.0}, {"vb_v": 1.4}),
+])
+def test_study_missing_figure_fails(real, multiplied):
+    print("real", real, "multiplied", multiplied)
+    with pytest.raises(study.StudyError, match="no vb_v"):
+        study.compare(real, multiplied)
+
+
+def test_study_failed_run_fails_its_row():
+    results = {(corner, temperature, case): {"vb_v": 1.4}
+               for corner in study.CORNERS for temperature in study.TEMPERATURES for case in study.CASES}
+    results[("slow", 125, "multiplied")] = {"error": "ngspice exited 1"}
+    table = study.rows(results)
+    failed = [(row["corner"], row["temperature"]) for row in table if not row["passed"]]
+    print("failed rows", failed)
+    assert failed == [("slow", 125)]
+    assert "ngspice exited 1" in study.report(table)
