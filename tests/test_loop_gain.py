@@ -56,9 +56,9 @@ def injected(frequency, loops):
         voltage_gain = loop * (1 + ratio) + ratio
         current_gain = loop * (1 + 1 / ratio) + 1 / ratio
 
-        # 1 V between QH's emitter and VB, and 1 A into the break
+        # 1 V between RH's end and QH's base, and 1 A into the break
         voltage[f"v(drive{tails})"] = voltage_gain / (1 + voltage_gain)
-        voltage[f"v(vb{tails})"] = -1 / (1 + voltage_gain)
+        voltage[f"v(load{tails})"] = -1 / (1 + voltage_gain)
         current[f"i(vprobe{tails})"] = -current_gain / (1 + current_gain)
         current[f"i(vinject{tails})"] = 1 / (1 + current_gain)
     return [voltage, current]
@@ -192,13 +192,13 @@ def test_plots_that_are_not_the_injections_fail(tmp_path):
 
 
 # The break
-def test_break_at_the_helper_emitter():
+def test_break_at_the_helper_base():
     copy = loop_gain.broken_copy(loop_gain.subcircuit(BIAS.read_text(), "cml_bias"))
     print(copy)
     lines = loop_gain.logical_lines(copy)
-    assert lines[1].split() == [".subckt", "cml_bias_loop", "VCC", "VEE", "VB", "qh_emitter"]
+    assert lines[1].split() == [".subckt", "cml_bias_loop", "VCC", "VEE", "VB", "XB", "loop_load"]
     helper = [line.split() for line in lines if line.split() and line.split()[0] == "XQH"]
-    assert helper == [["XQH", "HC", "XB", "qh_emitter", "VEE", "npn13G2", "Nx=1"]]
+    assert helper == [["XQH", "HC", "loop_load", "VB", "VEE", "npn13G2", "Nx=1"]]
     assert lines[-1] == ".ends cml_bias_loop"
 
     # Every other line of the subcircuit is kept
@@ -209,13 +209,13 @@ def test_break_at_the_helper_emitter():
 def test_break_in_a_continued_netlist():
     copy = loop_gain.broken_copy(loop_gain.subcircuit((CASES / "continued.spice").read_text(), "cml_bias"))
     print(copy)
-    assert "xqh hc xb qh_emitter vee npn13g2 nx=1" in copy.lower()
-    assert ".subckt cml_bias_loop vcc vee vb qh_emitter" in copy.lower()
+    assert "xqh hc loop_load vb vee npn13g2 nx=1" in copy.lower()
+    assert ".subckt cml_bias_loop vcc vee vb xb loop_load" in copy.lower()
 
 
 @pytest.mark.parametrize("name, message", [
     ("no_helper.spice", "0 instances named XQH"),
-    ("helper_off_vb.spice", "emitter is on"),
+    ("helper_base_port.spice", "base is on the port"),
     ("no_bias.spice", "no subcircuit cml_bias"),
     ("no_ends.spice", "no .ends"),
 ])

@@ -1,6 +1,6 @@
 * Behavioural stand-ins for cml_bias and cml_buf_1, for tests/test_loop_gain.py.
 * The loop: VB, a divider of 1/2, an inverting gain of 100, poles at 1 MHz and 100 MHz
-* on node X, and the follower XQH with 100 ohm out, whose emitter drives VB.
+* on node X, and the follower XQH with 100 ohm out and 10 Mohm in, whose emitter drives VB.
 * Each tail is 2 kohm from VB to VEE.
 .subckt cml_bias VCC VEE VB
 RA VB BM 1k
@@ -15,6 +15,7 @@ XQH VCC X VB VEE follower
 .ends cml_bias
 
 .subckt follower c b e s
+RIN b s 10Meg
 EOUT F s b s 1
 ROUT F e 100
 .ends follower
