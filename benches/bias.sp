@@ -6,8 +6,6 @@ vsupply1 vcc vcc_bias1 0
 xone vcc_bias1 0 vb1 cml_bias
 vsupply64 vcc vcc_bias64 0
 xmany vcc_bias64 0 vb64 cml_bias
-* Start VB's operating point near its value: the bias loop alone can take minutes of gmin stepping.
-.nodeset v(vb1)=1.45 v(vb64)=1.45
 
 * Inputs held at the L1 levels, A high
 vhigh vcc in 0

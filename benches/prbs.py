@@ -26,8 +26,6 @@ def deck():
         "* Supply and one bias slice",
         "VCC vcc 0 {vdd}",
         "xbias vcc 0 vb cml_bias",
-        "* Start VB's operating point near its value: the bias loop alone can take minutes of gmin stepping.",
-        f".nodeset v(vb)={sheet.VB_NODESET}",
         "",
         "* The pattern at L1",
     ]

@@ -17,9 +17,10 @@ SHARED = GROUND | {"vcc", "vb"}
 # Name suffix of the unloaded copy of each fixture
 UNLOADED = "_open"
 
-# Start of every VB net's operating point, in volts; None writes no .nodeset.
+# Start of every VB net's operating point, in volts; None writes no .nodeset. A nodeset on VB
+# made ngspice fall into true gmin stepping (studies/operating_point), so the decks have none.
 # swing.py and delay.py take the shared supply block from here too.
-VB_START = 1.45
+VB_START = None
 
 # Unit tails of each bias case: one cml_buf_1, and with 64 tails also tails63 of benches/tails63.inc
 TAILS = (1, 64)

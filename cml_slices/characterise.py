@@ -52,9 +52,6 @@ PUSH_OUT = 0.10
 GLITCH = 0.10
 END_ERROR = 0.10
 
-# Start VB near its value, as the benches do
-VB_NODESET = 1.45
-
 # Output levels for .nodeset of a held state
 HIGH_OFFSET = 0.0
 LOW_OFFSET = 0.3
@@ -208,14 +205,15 @@ def copy_lines(setup, index, copy):
     for rail in setup.outputs():
         lines.append(f"cload_{node(rail, index)} {node(rail, index)} 0 {copy.load:.6e}")
 
-    # Hold a stored state: .ic for a transient's operating point, .nodeset for a plain one
-    nodesets, held = [f"v(vb_{index})={VB_NODESET}"], []
+    # Hold a stored state: .ic for a transient's operating point, .nodeset for a plain one.
+    # VB gets no nodeset: with one, ngspice fell into true gmin stepping (studies/operating_point).
+    held = []
     for pair, value in copy.held.items():
         for rail, level in zip(rails(pair), (value, 1 - value)):
             offset = HIGH_OFFSET if level else LOW_OFFSET
             held.append(f"v({node(rail, index)})={setup.vdd - offset:.4f}")
-    lines.append(".nodeset " + " ".join(nodesets + held))
     if held:
+        lines.append(".nodeset " + " ".join(held))
         lines.append(".ic " + " ".join(held))
     return lines
 
@@ -709,7 +707,7 @@ def characterise_bias(cell, corner_name, folder):
     nodes = {"VCC": "vcc", "VEE": "0", "VB": "vb"}
     lines = [f"{cell.name} leakage at {corner_name}", spice.header(corner).rstrip(), f".include {netlist}",
              f"vcc vcc 0 {corner['vdd']}", f"xbias {' '.join(nodes[port] for port in ports)} {cell.name}",
-             f".nodeset v(vb)={VB_NODESET}", ".control", "op", f"let leak_0 = -{corner['vdd']} * i(vcc)", "print leak_0",
+             ".control", "op", f"let leak_0 = -{corner['vdd']} * i(vcc)", "print leak_0",
              "quit", ".endc", ".end"]
     figures = spice.figures(spice.simulate("\n".join(lines) + "\n", folder / "leakage"))
     if "leak_0" not in figures:

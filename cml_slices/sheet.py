@@ -24,11 +24,10 @@ BEGIN = ".. begin table"
 END = ".. end table"
 CORNERS = ("typ", "slow")
 
-# Common conditions: input ramps, typical load, and VB's start
+# Common conditions: input ramps and typical load
 EDGE = 15e-12
 FANOUT = 2
 WIRE_LOAD = 10e-15
-VB_NODESET = 1.45
 
 # Delay run: a 5 GHz clock pattern for 8 cycles
 DELAY_PERIOD = 200e-12
@@ -354,7 +353,7 @@ def deck(bench, title, body, saved, stop, step):
     lines = [f"{bench.name} {title} at {bench.corner['name']}", spice.header(bench.corner).rstrip()]
     lines += [f".include {path}" for path in netlists]
     lines += ["vdut vcc_dut 0 {vdd}", "vload vcc_load 0 {vdd}", "vbias vcc_bias 0 {vdd}",
-              f"xbias vcc_bias 0 vb {BIAS}", f".nodeset v(vb)={VB_NODESET}", *body]
+              f"xbias vcc_bias 0 vb {BIAS}", *body]
     lines += [".control", "set filetype=ascii", f"tran {step:.3e} {stop:.6e} 0 {step:.3e}",
               f"write waves.raw {' '.join(saved)}", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -108,7 +108,7 @@ def deck(bench, corner, netlists, cell, body, vectors, step, stop):
     lines += [f"* Models of corner {corner['name']}", *kit.models(corner), ""]
     lines += ["* Extracted netlists", f".include {netlists / 'cml_bias.spice'}", f".include {netlists / (cell + '.spice')}", ""]
     lines += ["* One cml_bias on its own supply feeds VB of every instance", "vbias vccb 0 {vdd}", "xbias vccb 0 vb cml_bias"]
-    lines += ["* Start VB near its value; the bias loop can stall without it", ".nodeset v(vb)=1.45", ""]
+    lines += [""]
     lines += body
     lines += ["", ".control", "set filetype=binary", f"save {' '.join(vectors)}"]
     lines += [f"tran {step:.6g} {stop:.15g} 0 {step:.6g}", f"write run.raw {' '.join(vectors)}", "quit", ".endc", ".end"]

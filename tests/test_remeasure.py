@@ -663,7 +663,8 @@ def test_flip_flop_toggle_feeds_q_n_back_to_d():
 def test_buffer_bench_has_bias_supplies_and_typical_load():
     deck = benches.delay("cml_buf_1", "buffer", kit.corners()["typ"], ROOT / "build" / "extracted").deck
     print(deck[:deck.index("vin ")])
-    for line in ["vbias vccb 0 {vdd}", "xbias vccb 0 vb cml_bias", ".nodeset v(vb)=1.45", "vdut vcc_dut 0 {vdd}",
+    assert not [line for line in deck.splitlines() if line.startswith(".nodeset")]
+    for line in ["vbias vccb 0 {vdd}", "xbias vccb 0 vb cml_bias", "vdut vcc_dut 0 {vdd}",
                  "xdut in in_n out out_n vcc_dut 0 vb cml_buf_1", "vload vcc_load 0 {vdd}",
                  "xload1 out out_n load1_p load1_n vcc_load 0 vb cml_buf_1", "xload2 out out_n load2_p load2_n vcc_load 0 vb cml_buf_1",
                  "cout out 0 10f", "cout_n out_n 0 10f", "set filetype=binary", "tran 5e-13 1.7e-09 0 5e-13"]:

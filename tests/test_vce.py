@@ -190,16 +190,19 @@ def test_deck_holds_both_bias_cases():
     assert "vtail1_n vcc tail1_a_n 0.3" in lines and "vtail64_n vcc tail64_a_n 0.3" in lines
 
 
-def test_each_vb_net_starts_at_the_same_value():
-    lines = vce.deck().splitlines()
+def test_each_vb_net_starts_at_the_same_value(monkeypatch):
+    # SUPPLY takes the shared net's start when the module loads, so the start of vb is asked of start().
+    monkeypatch.setattr(vce, "VB_START", 1.45)
+    lines = vce.bias_cases() + vce.start(["vb"])
     starts = [line for line in lines if line.startswith(".nodeset")]
     print("starts", starts)
     for net in ("vb", "vb_tail1", "vb_tail64"):
         assert sum(f"v({net})={vce.VB_START}" in line.split() for line in starts) == 1
 
 
-def test_no_start_writes_no_nodeset(monkeypatch):
-    monkeypatch.setattr(vce, "VB_START", None)
+def test_no_start_writes_no_nodeset():
+    # The committed decks start VB with no nodeset.
+    assert vce.VB_START is None
     lines = vce.bias_cases()
     print("\n".join(lines))
     assert not [line for line in lines if line.startswith(".nodeset")]
