@@ -40,11 +40,11 @@ def folder_with(tmp_path, log, cpu=None):
 
 # Methods
 @pytest.mark.parametrize("name, method", [
-    ("direct.log", "direct Newton"),
-    ("dynamic.log", "dynamic gmin stepping"),
-    ("true_gmin.log", "true gmin stepping"),
-    ("source.log", "source stepping"),
-    ("transient_op.log", "transient op"),
+    ("direct_log.txt", "direct Newton"),
+    ("dynamic_log.txt", "dynamic gmin stepping"),
+    ("true_gmin_log.txt", "true gmin stepping"),
+    ("source_log.txt", "source stepping"),
+    ("transient_op_log.txt", "transient op"),
 ])
 def test_method_of_each_log(name, method):
     found = read(name)
@@ -54,19 +54,19 @@ def test_method_of_each_log(name, method):
 
 def test_ladder_lines_in_the_middle_of_a_line():
     # ngspice put each verdict after part of a model warning; both still count.
-    found = read("midline.log")
+    found = read("midline_log.txt")
     assert found.method == "true gmin stepping"
     assert found.converged
 
 
 def test_every_method_failed():
-    found = read("failed.log")
+    found = read("failed_log.txt")
     assert found.method == "transient op"
     assert not found.converged
 
 
 def test_vb_of_a_converged_run(tmp_path):
-    run = study.read_run(folder_with(tmp_path, "direct.log", "run.cpu"))
+    run = study.read_run(folder_with(tmp_path, "direct_log.txt", "run.cpu"))
     print("run", run)
     assert run.method == "direct Newton" and run.converged
     assert run.seconds == pytest.approx(0.243)
@@ -75,12 +75,12 @@ def test_vb_of_a_converged_run(tmp_path):
 
 # Logs that must fail
 @pytest.mark.parametrize("name, words", [
-    ("no_verdict.log", "with no verdict"),
-    ("unfinished.log", "before ngspice finished"),
-    ("garbled.log", "names no circuit"),
-    ("empty.log", "empty"),
-    ("verdict_first.log", "had not started"),
-    ("spice3_gmin.log", "unknown operating-point line"),
+    ("no_verdict_log.txt", "with no verdict"),
+    ("unfinished_log.txt", "before ngspice finished"),
+    ("garbled_log.txt", "names no circuit"),
+    ("empty_log.txt", "empty"),
+    ("verdict_first_log.txt", "had not started"),
+    ("spice3_gmin_log.txt", "unknown operating-point line"),
 ])
 def test_log_that_cannot_be_read(name, words):
     with pytest.raises(study.StudyError, match=words) as error:
@@ -90,19 +90,19 @@ def test_log_that_cannot_be_read(name, words):
 
 def test_converged_run_without_vb(tmp_path):
     with pytest.raises(study.StudyError, match="no VB") as error:
-        study.read_run(folder_with(tmp_path, "true_gmin_no_vb.log", "run.cpu"))
+        study.read_run(folder_with(tmp_path, "true_gmin_no_vb_log.txt", "run.cpu"))
     print("error", error.value)
 
 
 def test_missing_cpu(tmp_path):
     with pytest.raises(study.StudyError, match="missing") as error:
-        study.read_run(folder_with(tmp_path, "direct.log"))
+        study.read_run(folder_with(tmp_path, "direct_log.txt"))
     print("error", error.value)
 
 
 def test_garbled_cpu(tmp_path):
     with pytest.raises(study.StudyError, match="not a number") as error:
-        study.read_run(folder_with(tmp_path, "direct.log", "garbled.cpu"))
+        study.read_run(folder_with(tmp_path, "direct_log.txt", "garbled.cpu"))
     print("error", error.value)
 
 
