@@ -162,9 +162,9 @@ def test_missing_raw_fails():
 
 
 @pytest.mark.parametrize("name, message", [
-    ("garbled_short.raw", "numbers where"),
-    ("garbled_value.raw", "not a number"),
-    ("garbled_real.raw", "complex"),
+    ("garbled_short_raw.txt", "numbers where"),
+    ("garbled_value_raw.txt", "not a number"),
+    ("garbled_real_raw.txt", "complex"),
 ])
 def test_garbled_raw_fails(name, message):
     with pytest.raises(loop_gain.LoopError, match=message):
@@ -173,12 +173,12 @@ def test_garbled_raw_fails(name, message):
 
 def test_no_crossing_fails():
     with pytest.raises(loop_gain.LoopError, match="no unity-gain crossing"):
-        loop_gain.measure(CASES / "no_crossing.raw")
+        loop_gain.measure(CASES / "no_crossing_raw.txt")
 
 
 def test_two_crossings_fail():
     with pytest.raises(loop_gain.LoopError, match="2 unity-gain crossings"):
-        loop_gain.measure(CASES / "two_crossings.raw")
+        loop_gain.measure(CASES / "two_crossings_raw.txt")
 
 
 def test_plots_that_are_not_the_injections_fail(tmp_path):
