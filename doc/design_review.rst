@@ -108,7 +108,7 @@ These came from measurements of the landed slices after extraction, not from rea
    * - 16
      - cml_bias drew 4.98 mA from VCC at typ (16.4 mW), 4 mA of it in the VB pull-down, while 64 tails need about 0.2 mA of base current.
      - high
-     - The pull-down is gone. VB comes from a loop around the beta helper, so QH needs no large standing current. Every simulation of the library sets ``rshunt=1e9``, and the benches start VB at 1.45 V with a ``.nodeset``, because the loop's operating point could stall in gmin stepping with the kit's self-heating HBT models; ``plan:bias:convergence`` on ``signoff/pending`` keeps that weakness open.
+     - The pull-down is gone. VB comes from a loop around the beta helper, so QH needs no large standing current. Every simulation of the library sets ``rshunt=1e9``, because the loop's operating point can stall in gmin stepping with the kit's self-heating HBT models; finding 30 gives the start that the decks keep, and ``plan:bias:convergence`` on ``signoff/pending`` keeps that weakness open.
      - The project's rows ``bias_supply_current`` (``bias`` bench, 64 tails, 3.465 V) and ``bias_startup`` (``startup`` bench), with ``tail_current`` and ``bias_load_regulation``, at typ, slow and fast in ``signoff run signoff/cml.toml``; ``tests/test_bias.py`` compares the tail and supply currents with a hand calculation.
    * - 17
      - cml_fill_1, _2 and _4 drew no substrate tie, and extraction reported ``untied_substrate``.
@@ -135,6 +135,21 @@ These came from measurements of the landed slices after extraction, not from rea
      - high
      - cml_ls_4 drives the clock, and the block's clock is split into two nets.
      - Open: cml_ls_4 comes in step 7. Until then the block's clock pair is a block port, and its pins load each rail with about 210 fF, which ``block/README.md`` states for the source that drives it.
+   * - 29
+     - While VCC ramped from 0 V in 1 us, QA's Vce rose to 1.60 to 1.69 V for 55 to 90 ns as VCC passed 2.0 to 2.3 V, because QA barely conducted and QC's Vbe shrank; in a 1 ns ramp QH reached 1.72 to 1.76 V for 0.5 ns while VB lagged. The ``vce_max`` row ran only at full supply.
+     - high
+     - RC, 0.5 by 12 um of rppd from CC to VEE, keeps QC conducting. RS (300 ohm) in series with DH lowers QH's collector, and RP, 0.5 by 5 um of rppd from QH's collector to VB, feeds VB while X settles. The VB MIM is split into C to VEE and CU to VCC, of equal area, so that a fast ramp pulls VB up with VCC, and the Miller MIM CM grows to 7.8 by 6 um to keep the loop's phase margin. The slice is now 10 sites wide.
+     - The project's rows ``bias_startup_vce`` (the ``startup`` bench: every HBT of cml_bias and of its tail cml_buf_1 over ramps of 1 ns and 1 us, with 1 and 64 tails, at typ, slow and fast, -40 and 125 C) and ``bias_phase_margin`` (the ``loop`` bench, 1 and 64 tails at the same corners) in ``signoff run signoff/cml.toml``; ``tests/test_startup.py`` tests the bench's generator and holds its figure to at least the operating point's Vce, and ``tests/test_loop_gain.py`` the loop bench's arithmetic.
+   * - 30
+     - A ``.nodeset`` on VB made ngspice slower: at typ its direct solve failed and ngspice fell into true gmin stepping, and characterisation's CPU doubled when the nodeset came in.
+     - medium
+     - No deck sets a nodeset on VB; every simulation keeps ``rshunt=1e9``, the start that converged at every corner for the least CPU over one delay, one setup and one leakage deck of cml_dff_1 and the bias, vce and startup benches.
+     - ``studies/operating_point/report.md``, made by ``studies/operating_point/run.py``, which runs each deck with four starts at typ, slow and fast and reads the method from each log; ``tests/test_operating_point.py`` tests its log reader and its pick of the cheapest start. Every start still needs true gmin stepping at slow and fast, so ``plan:bias:convergence`` stays open.
+   * - 40
+     - CI on a 2-core machine: 94 CPU minutes at 8 cells, and 63 real tails in the ``vce`` bench would add 72 to 126 CPU minutes.
+     - high
+     - The 64-tail cases of the bias, startup, loop and vce benches use ``tails63`` (``benches/tails63.inc``): one cml_buf_1 whose VB current a current-controlled source draws 62 times again. ngspice's ``m`` on a cml_buf_1 instance does not serve, because the kit's npn13G2 sets ``m=1`` on its inner device. The budget is 150 CPU minutes, 30 minutes on 8 cores; a 2-core machine stays a known risk of about 75 minutes.
+     - ``studies/multiplied_tail/report.md``: VB with ``tails63`` is within 0.01 mV of VB with 63 real buffers at typ, slow and fast, -40 and 125 C. Each landing's closing note gives CI's wall time and CPU minutes by step.
 
 Cases of the second review
 --------------------------

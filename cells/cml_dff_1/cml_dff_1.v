@@ -21,13 +21,13 @@ module cml_dff_1 (D, D_N, CK, CK_N, Q, Q_N, VB);
   assign Q_N = ~state;
 
   specify
-    (CK => Q) = (13.310, 13.531);
-    (CK_N => Q) = (13.310, 13.531);
-    (CK => Q_N) = (13.094, 14.266);
-    (CK_N => Q_N) = (13.094, 14.266);
-    $setuphold(posedge CK, D, 14.648, 3.613);
-    $setuphold(negedge CK_N, D, 14.648, 3.613);
-    $setuphold(posedge CK, D_N, 14.648, 3.613);
-    $setuphold(negedge CK_N, D_N, 14.648, 3.613);
+    (CK => Q) = (13.288, 13.514);
+    (CK_N => Q) = (13.288, 13.514);
+    (CK => Q_N) = (13.072, 14.261);
+    (CK_N => Q_N) = (13.072, 14.261);
+    $setuphold(posedge CK, D, 14.697, 3.662);
+    $setuphold(negedge CK_N, D, 14.697, 3.662);
+    $setuphold(posedge CK, D_N, 14.697, 3.662);
+    $setuphold(negedge CK_N, D_N, 14.697, 3.662);
   endspecify
 endmodule

@@ -22,17 +22,17 @@ module cml_latch_1 (D, D_N, CK, CK_N, Q, Q_N, VB);
   assign Q_N = ~state;
 
   specify
-    (D => Q) = (12.027, 10.427);
-    (D_N => Q) = (12.027, 10.427);
-    (CK => Q) = (13.007, 13.520);
-    (CK_N => Q) = (13.007, 13.520);
-    (D => Q_N) = (11.542, 10.843);
-    (D_N => Q_N) = (11.542, 10.843);
-    (CK => Q_N) = (12.780, 14.249);
-    (CK_N => Q_N) = (12.780, 14.249);
-    $setuphold(negedge CK, D, 16.064, 5.273);
-    $setuphold(posedge CK_N, D, 16.064, 5.273);
-    $setuphold(negedge CK, D_N, 16.064, 5.273);
-    $setuphold(posedge CK_N, D_N, 16.064, 5.273);
+    (D => Q) = (12.002, 10.398);
+    (D_N => Q) = (12.002, 10.398);
+    (CK => Q) = (12.984, 13.500);
+    (CK_N => Q) = (12.984, 13.500);
+    (D => Q_N) = (11.519, 10.811);
+    (D_N => Q_N) = (11.519, 10.811);
+    (CK => Q_N) = (12.757, 14.240);
+    (CK_N => Q_N) = (12.757, 14.240);
+    $setuphold(negedge CK, D, 16.113, 5.322);
+    $setuphold(posedge CK_N, D, 16.113, 5.322);
+    $setuphold(negedge CK, D_N, 16.113, 5.322);
+    $setuphold(posedge CK_N, D_N, 16.113, 5.322);
   endspecify
 endmodule
