@@ -21,8 +21,8 @@ Each block port declares its level in `block/cml_prbs7.v` with `(* level = "L1" 
 | Die | 117.60 by 146.16 um (17188 um2) |
 | Core | 4 rows of 39 sites, 93.60 by 120.96 um, lower left corner at (12.00, 12.60) |
 | Rows | `CmlSite`, the first unflipped, the others flipped on alternate lines |
-| Cells | 11 instances over 108 sites (7838 um2), 69 % of the core |
-| Fill | 17 fill slices over 48 sites |
+| Cells | 11 instances over 109 sites (7911 um2), 70 % of the core |
+| Fill | 16 fill slices over 47 sites |
 | cml_bias | fixed at the right end of the lowest row, because its MIM blocks Metal5 and TopMetal1 |
 
 The core's corner lies on the 0.48 um grid of Metal2 and Metal4 and on the 0.42 um grid of Metal3 and Metal5, so every slice's Metal3 track lies on a routing track.
@@ -55,21 +55,21 @@ Each slice's LEF holds the router at the kit's wide-metal spacing from the slice
 
 ## Results
 
-These come from `make block` on the commit that adds the block; `signoff run signoff/cml.toml --only routed` then passed on its GDS (LVS: 177 devices match; the kit's KLayout DRC deck: no violation).
+These come from `make block` on the commit that widens cml_bias to ten sites (54db088).
 
 | Figure | Value |
 |---|---|
-| Routed wire length | 1478 um (Metal3 312, Metal4 1039, Metal5 125) |
-| Vias | 77 |
+| Routed wire length | 1484 um (Metal3 298, Metal4 1034, Metal5 151) |
+| Vias | 75 |
 | Detailed-routing violations | 0 |
 
 ## Pair lengths
 
-The router does not match lengths. `block/pair_lengths.txt` gives each routed pair's P and N wire length, via count and OpenRCX capacitance; `make update-views` copies it from `build/block/`. The largest length difference is 2.76 um on S2 and S2_N, 4.4 % of the longer rail.
+The router does not match lengths. `block/pair_lengths.txt` gives each routed pair's P and N wire length, via count and OpenRCX capacitance; `make update-views` copies it from `build/block/`. The largest length difference is 7.68 um on S0 and S0_N, 7.3 % of the longer rail.
 
-That difference costs about 0.06 ps. S2's rails carry 6.566 fF over 63.24 um of wire, 0.104 fF/um, so 2.76 um adds 0.29 fF to the P rail. A cml_dff_1 output drives it through its 301.3 ohm rppd load (w = 1 um, l = 0.9 um, at typ), and the extra delay to the 50 % point is 0.69 x 301.3 ohm x 0.29 fF = 0.060 ps.
+That difference costs about 0.22 ps. S0's P rail carries 14.732 fF over 105.60 um of wire, 0.1395 fF/um, so 7.68 um adds 1.07 fF to it. A cml_buf_1 output drives it through its 301.3 ohm rppd load (w = 1 um, l = 0.9 um, at typ), and the extra delay to the 50 % point is 0.69 x 301.3 ohm x 1.07 fF = 0.22 ps.
 
-The extracted capacitances differ more than the lengths do, because each rail couples to other wires: S1_N carries 2.47 fF more than S1 on 0.84 um less wire. That costs 0.69 x 301.3 ohm x 2.468 fF = 0.51 ps. OpenRCX sees only the block's wires, not the slices' inner metal, so it reads low. Over all pair rails it gives 0.133 fF/um, against 0.092 fF/um for a 0.20 um Metal3 or Metal4 wire from the technology LEF's area and edge capacitance (`tests/test_pairs.py` holds the two within a factor of 0.8 to 1.8).
+The extracted capacitances can differ more than the lengths do, because each rail couples to other wires: S2_N carries 2.68 fF more than S2 on 1.44 um less wire. The largest difference, 4.266 fF on S0, costs 0.69 x 301.3 ohm x 4.266 fF = 0.89 ps. OpenRCX sees only the block's wires, not the slices' inner metal, so it reads low. Over all pair rails it gives 0.123 fF/um, against 0.092 fF/um for a 0.20 um Metal3 or Metal4 wire from the technology LEF's area and edge capacitance (`tests/test_pairs.py` holds the two within a factor of 0.8 to 1.8).
 
 ## Files
 
