@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from cml_slices import spice  # noqa: E402
+from cml_slices.spice import logical_lines  # noqa: E402
 
 # The cell, its copy with the loop broken, and the break
 BIAS = "cml_bias"
@@ -45,15 +46,6 @@ class LoopError(Exception):
 
 
 # Netlist
-def logical_lines(text):
-    """Return a netlist's lines with continuation lines joined to the line they continue."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.rstrip())
-    return lines
 
 
 def subcircuit(text, name):

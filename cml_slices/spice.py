@@ -88,6 +88,17 @@ def _startup(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+def logical_lines(text):
+    """Return a netlist's lines with continuation lines joined to the line they continue."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.rstrip())
+    return lines
+
+
 def figures(text):
     """Return the figures an ngspice log prints as name = number; fail on errors."""
     error = ERROR.search(text)

@@ -13,6 +13,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from cml_slices import characterise, library, spice
+from cml_slices.spice import logical_lines
 
 ROOT = Path(__file__).resolve().parents[2]
 EXTRACTED = ROOT / "build" / "extracted"
@@ -217,17 +218,6 @@ def cheapest(runs, points):
 
 
 # Deck edits
-def logical_lines(text):
-    """Return a deck's lines with continuation lines joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
 def bias_nets(lines, ports):
     """Return the VB net of each top-level cml_bias instance of a deck, in order."""
     if "VB" not in ports:
