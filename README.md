@@ -161,6 +161,19 @@ A CML cell's output energies come out negative: its loads swing 0.3 V, while Lib
 
 `make views` writes every Verilog model. A logic cell's model is zero-delay in function, and its `specify` block takes each delay from the middle point of the typ table and each `$setuphold` from the largest entries of its typ tables. A cell with no logic gets a model of its ports.
 
+## Operating point
+
+Every deck of the library, in characterisation, the datasheet tables, the benches and the re-measurement, sets `.option rshunt=1e9` and no `.nodeset` on VB. `studies/operating_point/run.py` ran one delay, one setup and one leakage deck of cml_dff_1 and the bias, vce and startup benches at typ, slow and fast with four starts, and every start converged:
+
+| Start | CPU seconds over the 18 runs |
+|---|---|
+| `rshunt=1e9` alone, which the decks keep | 41.3 |
+| neither | 42.0 |
+| `rshunt=1e9` and a `.nodeset` of 1.45 V on VB | 60.4 |
+| the `.nodeset` alone | 65.9 |
+
+With the nodeset, ngspice's direct solve failed at typ and it went on to true gmin stepping. At slow and fast every start still needs true gmin stepping, which took up to 14 CPU seconds in a deck of nine cml_dff_1. Give your own decks the same start. `studies/operating_point/report.md` gives every run.
+
 ## Sign-off
 
 The project needs the `signoff` command, which is installed on the build machines. The specification is `signoff/cml.limits.toml`, a locked copy; `signoff/cml.toml` configures the cells, benches and views. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` with exit status 0 means that every failing item stands on `signoff/pending` with its reason. While that list holds rows for the cells, benches and faults not built yet, `SIGNOFF OPEN` is the result you should expect from `make check`, and no release is cut.
