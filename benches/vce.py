@@ -17,11 +17,6 @@ SHARED = GROUND | {"vcc", "vb"}
 # Name suffix of the unloaded copy of each fixture
 UNLOADED = "_open"
 
-# Start of every VB net's operating point, in volts; None writes no .nodeset. A nodeset on VB
-# made ngspice fall into true gmin stepping (studies/operating_point), so the decks have none.
-# swing.py and delay.py take the shared supply block from here too.
-VB_START = None
-
 # Unit tails of each bias case: one cml_buf_1, and with 64 tails also tails63 of benches/tails63.inc
 TAILS = (1, 64)
 MULTIPLIED = "tails63"
@@ -30,22 +25,12 @@ MULTIPLIED = "tails63"
 L1_LOW = 0.3
 
 
-def start(nets):
-    """Return the lines that start each VB net at VB_START, or none."""
-    if VB_START is None:
-        return []
-    return [
-        "* Start VB's operating point near its value: the bias loop alone can take minutes of gmin stepping.",
-        ".nodeset " + " ".join(f"v({net})={VB_START}" for net in nets),
-    ]
-
-
-# Supply and bias shared by every fixture
+# Supply and bias shared by every fixture. VB gets no .nodeset: with one, ngspice fell into
+# true gmin stepping (studies/operating_point).
 SUPPLY = [
     "* Supply and one bias slice for every cell",
     "VCC vcc 0 {vdd}",
     "xbias vcc 0 vb cml_bias",
-    *start(["vb"]),
     "",
 ]
 
@@ -355,15 +340,11 @@ def bias_case(tails):
 
 
 def bias_cases(counts=TAILS):
-    """Return the lines of every bias case and the start of their VB nets."""
+    """Return the lines of every bias case."""
     lines = []
-    nets = []
     for tails in counts:
-        case, net = bias_case(tails)
-        lines += case
-        nets.append(net)
-    start_lines = start(nets)
-    return lines + [".include tails63.inc", ""] + start_lines + ([""] if start_lines else [])
+        lines += bias_case(tails)[0]
+    return lines + [".include tails63.inc", ""]
 
 
 def bias_instances(lines, subcircuits):

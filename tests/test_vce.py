@@ -190,23 +190,11 @@ def test_deck_holds_both_bias_cases():
     assert "vtail1_n vcc tail1_a_n 0.3" in lines and "vtail64_n vcc tail64_a_n 0.3" in lines
 
 
-def test_each_vb_net_starts_at_the_same_value(monkeypatch):
-    # SUPPLY takes the shared net's start when the module loads, so the start of vb is asked of start().
-    monkeypatch.setattr(vce, "VB_START", 1.45)
-    lines = vce.bias_cases() + vce.start(["vb"])
-    starts = [line for line in lines if line.startswith(".nodeset")]
-    print("starts", starts)
-    for net in ("vb", "vb_tail1", "vb_tail64"):
-        assert sum(f"v({net})={vce.VB_START}" in line.split() for line in starts) == 1
-
-
-def test_no_start_writes_no_nodeset():
-    # The committed decks start VB with no nodeset.
-    assert vce.VB_START is None
-    lines = vce.bias_cases()
-    print("\n".join(lines))
+def test_deck_starts_vb_with_no_nodeset():
+    lines = vce.deck().splitlines()
+    print([line for line in lines if line.startswith(".")])
     assert not [line for line in lines if line.startswith(".nodeset")]
-    assert any(line.endswith(" tails63") for line in lines)
+    assert any(line.endswith(" tails63") for line in vce.bias_cases())
 
 
 def test_deck_measures_both_biases_and_the_multiplied_tail():
