@@ -296,7 +296,7 @@ def test_schematic_at_typ(ngspice, capsys):
 
 
 @pytest.mark.xfail(strict=True, reason="known miss: ngspice 45 does not pass an instance's m on to the npn13G2 "
-                   "inside cml_buf_1, so an m=63 buffer draws about 10 tails' current, not 63; the bench uses real tails")
+                   "inside cml_buf_1, so an m=63 buffer draws about 10 tails' current, not 63; the bench uses tails63")
 def test_multiplied_tail(ngspice):
     deck = "\n".join([
         "m=63 on a cml_buf_1 instance against one buffer",
