@@ -7,11 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-
-from cml_slices import spice  # noqa: E402
-from cml_slices.spice import logical_lines  # noqa: E402
+from cml_slices import spice
+from cml_slices.spice import logical_lines
 
 # The cell, its copy with the loop broken, and the break
 BIAS = "cml_bias"

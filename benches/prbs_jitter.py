@@ -4,11 +4,8 @@ import os
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-
-from cml_slices import pattern, sheet  # noqa: E402
-from cml_slices.waves import MeasureError, read_raw  # noqa: E402
+from cml_slices import pattern, sheet
+from cml_slices.waves import MeasureError, read_raw
 
 LAST = "s4"
 

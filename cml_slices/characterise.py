@@ -14,22 +14,21 @@ from pathlib import Path
 import numpy as np
 
 from . import library, liberty_file, spice
+from .conditions import BIAS, EXTRACTED, FANOUT, ROOT, WIRE_LOAD
 from .logic import NEGATIVE, rails
+from .spice import NetlistError, subcircuit_ports
 from .waves import MeasureError, charge, crossing, read_raw, value_at, worst
 
-ROOT = Path(__file__).resolve().parents[1]
-EXTRACTED = ROOT / "build" / "extracted"
 RUNS = ROOT / "build" / "characterise"
-BIAS = "cml_bias"
 
-# Library grid: input slews between the 20 % and 80 % points, loads on each rail
+# Input slews, 20 to 80 %
 SLEWS = (5e-12, 15e-12, 40e-12)
 SLEW_SHARE = 0.6
-WIRE_LOAD = 10e-15
-FANOUT = 2
+
+# Loads as shares of the typical load
 LOAD_SHARES = (0.25, 1.0, 3.0)
 
-# Timeline of a deck: the first edge, and the time each edge is given to settle
+# Deck timeline
 FIRST_EDGE = 100e-12
 SETTLE = 200e-12
 STEP = 0.5e-12
@@ -41,10 +40,10 @@ RACE_SETTLE = 200e-12
 RACE_STEP = 1e-12
 RACE_COPIES = 4
 
-# An output switches when it moves by more than this
+# Least move of a switching output
 LEAST_SWING = 0.1
 
-# Setup and hold: a bracket searched by bisection, and what a working race is
+# Setup and hold search
 BRACKET = 100e-12
 BISECTIONS = 12
 RESOLUTION = 0.1e-12
@@ -52,7 +51,7 @@ PUSH_OUT = 0.10
 GLITCH = 0.10
 END_ERROR = 0.10
 
-# Output levels for .nodeset of a held state
+# Held output levels below VCC
 HIGH_OFFSET = 0.0
 LOW_OFFSET = 0.3
 
@@ -100,20 +99,6 @@ class Setup:
 
     def outputs(self):
         return list(rails(self.logic.output))
-
-
-def subcircuit_ports(path, name):
-    """Return the ports of a subcircuit in a netlist."""
-    try:
-        text = Path(path).read_text()
-    except FileNotFoundError:
-        raise CharacteriseError(f"no netlist {path}; run make extract first") from None
-    lines = text.replace("\n+", " ").splitlines()
-    for line in lines:
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
-            return [word for word in words[2:] if "=" not in word]
-    raise CharacteriseError(f"{path} holds no subcircuit {name}")
 
 
 def prepare(cell, corner_name, runs=RUNS, extracted=EXTRACTED):
@@ -205,8 +190,8 @@ def copy_lines(setup, index, copy):
     for rail in setup.outputs():
         lines.append(f"cload_{node(rail, index)} {node(rail, index)} 0 {copy.load:.6e}")
 
-    # Hold a stored state: .ic for a transient's operating point, .nodeset for a plain one.
-    # VB gets no nodeset: with one, ngspice fell into true gmin stepping (studies/operating_point).
+    # Hold a stored state. VB gets no nodeset: with one, ngspice fell into true gmin stepping
+    # (studies/operating_point).
     held = []
     for pair, value in copy.held.items():
         for rail, level in zip(rails(pair), (value, 1 - value)):
@@ -333,8 +318,8 @@ def timing_decks(logic):
     if logic.kind == "buffer":
         return [("data", {logic.data: 0}, {}, [(logic.data, 1), (logic.data, 0)])]
     data, clk, out = logic.data, logic.clock, logic.output
-    # Each clock deck makes the output rise and fall from the clock, and moves every input once
-    # with the output standing, for the input pins' own energy.
+
+    # Clock the output both ways, then move each input with it standing
     clocked = [(clk, 1), (clk, 0), (data, 0), (clk, 1), (clk, 0), (clk, 1), (clk, 0), (data, 1)]
     decks = [("clock", {data: 1, clk: 0}, {out: 0}, clocked)]
     if logic.kind == "latch":
@@ -427,7 +412,7 @@ def input_energy(setup, events, loads):
         for related in rails(pair):
             powers = {}
             for rising, name in ((True, "rise_power"), (False, "fall_power")):
-                # The negative rail rises when its pair falls.
+                # Take the negative rail's rise from its pair's fall
                 level = int(rising) if related == pair else int(not rising)
                 row = []
                 for slew in SLEWS:
@@ -538,7 +523,7 @@ def races(logic):
         for constrained_slew in ends:
             for level in (1, 0):
                 if logic.kind == "latch":
-                    # The latch closes as CK falls.
+                    # Close the latch as CK falls
                     start = {data: 1 - level, clk: 1}
                     found.append(Race("setup", level, related_slew, constrained_slew, data, clk, start, {}, level, False, "first"))
                     found.append(Race("hold", level, related_slew, constrained_slew, clk, data, start, {}, 1 - level, True, "first"))
@@ -588,7 +573,7 @@ def race_outcome(setup, race, copy, waves):
     begin = min(first.time - first.ramp / 2, second.time - second.ramp / 2) - 1e-12
     at = (first if race.timed_from == "first" else second).time
 
-    # Levels: each rail starts at one of them, so its own start and the other's give both.
+    # Take both levels from the two rails' starts
     starts = {rail: value_at(time, waves[rail], begin) for rail in setup.outputs()}
     high, low = max(starts.values()), min(starts.values())
     swing = high - low
@@ -629,7 +614,7 @@ def constraints(setup, kind):
     found = [race for race in races(setup.logic) if race.kind == kind]
     references = []
 
-    # Bracket and reference: every race must work at the long gap and fail at the short one
+    # Bracket and reference
     copies, waves = race_waves(setup, kind, [race for race in found for _ in (0, 1)], [BRACKET, -BRACKET] * len(found), "bracket")
     for at, race in enumerate(found):
         reference = race_outcome(setup, race, copies[2 * at], waves[2 * at])
@@ -639,7 +624,7 @@ def constraints(setup, kind):
         if race_outcome(setup, race, copies[2 * at + 1], waves[2 * at + 1]).works(reference):
             raise CharacteriseError(f"{setup.name}: the {copies[2 * at + 1].label} still works; the bracket is too narrow")
 
-    # Halve every bracket at once, one set of decks a step
+    # Halve every bracket at once
     def trial(step, gaps):
         copies, waves = race_waves(setup, kind, found, gaps, f"{step:02d}")
         return [race_outcome(setup, race, copy, wave).works(reference)
@@ -733,7 +718,7 @@ def characterise(cell, corner_name):
     loads = load_index(typical_load(capacitance))
     print(f"== {cell.name} at {corner_name}: loads {', '.join(f'{load * 1e15:.4g}' for load in loads)} fF", flush=True)
 
-    # Delays, slews, energies and capacitances; leakage; setup and hold, side by side
+    # Run every deck side by side
     decks = delay_decks(setup, loads)
     sequential = setup.logic.kind != "buffer"
     print(f"== {cell.name} at {corner_name}: {len(decks)} delay decks of nine copies, leakage"
@@ -802,7 +787,7 @@ def main(argv=None):
             partial.write_text(liberty_file.write(found, known[corner], areas))
             partial.replace(path)
             print(f"== wrote {path}")
-    except (CharacteriseError, MeasureError, spice.SimulationError, library.LibraryError, liberty_file.LibertyError) as error:
+    except (CharacteriseError, MeasureError, NetlistError, spice.SimulationError, library.LibraryError, liberty_file.LibertyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -9,6 +9,10 @@ from . import devices, rules, template
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
 
+# Wire width of the generators
+# No rule gives it: Metal1 asks only 0.16 um, and Metal2 to Metal5 0.20 um.
+WIRE = 0.30
+
 
 def snap(value):
     """Round a length to the manufacturing grid."""

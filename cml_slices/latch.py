@@ -1,6 +1,7 @@
 """Series-gated latch drawing."""
 
 from . import template
+from .drawing import WIRE
 
 # Width of one latch
 SITES = 6
@@ -47,8 +48,7 @@ EMITTER_AT = (7.55, 17.03)
 LOAD_AT = (9.4, 16.5)
 TIE_AT = (7.56, 19.7)
 
-# Wire width and the reach of a wire end past the centre of its cut
-WIRE = 0.3
+# Half a wire, and the reach of a wire end past the centre of its cut
 HALF = WIRE / 2
 END = 0.145
 

@@ -581,8 +581,11 @@ def table(pairs):
 def summary(pairs):
     """Return the lines that name the largest differences."""
     worst = largest(pairs, lambda pair: pair.difference_um)
+    relative = largest(pairs, lambda pair: pair.percent)
     lines = [f"Largest length difference: {worst.name}, {worst.difference_um:.3f} um,"
-             f" {worst.percent:.1f} % of the longer rail ({worst.longer})."]
+             f" {worst.percent:.1f} % of the longer rail ({worst.longer}).",
+             f"Largest length difference in percent: {relative.name}, {relative.percent:.1f} % of the longer rail"
+             f" ({relative.longer}), {relative.difference_um:.3f} um."]
     if pairs[0].positive_ff is not None:
         heaviest = largest(pairs, lambda pair: pair.difference_ff)
         lines.append(f"Largest capacitance difference: {heaviest.name}, {heaviest.difference_ff:.3f} fF"

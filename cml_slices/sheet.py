@@ -4,48 +4,43 @@ import argparse
 import math
 import subprocess
 import sys
-import time as clock
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
+from time import monotonic
 
 import numpy as np
 
 from . import datasheet, library, pattern, spice
-from .characterise import subcircuit_ports
+from .conditions import BIAS, EXTRACTED, FANOUT, ROOT, WIRE_LOAD
 from .logic import rails
 from .waves import MeasureError, read_raw, value_at
 
-ROOT = Path(__file__).resolve().parents[1]
-EXTRACTED = ROOT / "build" / "extracted"
 RUNS = ROOT / "build" / "sheet"
-BIAS = "cml_bias"
 BEGIN = ".. begin table"
 END = ".. end table"
 CORNERS = ("typ", "slow")
 
-# Common conditions: input ramps and typical load
+# Input ramps, 0 to 100 %
 EDGE = 15e-12
-FANOUT = 2
-WIRE_LOAD = 10e-15
 
-# Delay run: a 5 GHz clock pattern for 8 cycles
+# Delay run
 DELAY_PERIOD = 200e-12
 DELAY_CYCLES = 8
 DELAY_STEP = 0.5e-12
 SWING_LEAD = 5e-12
 
-# Jitter run: 32 bits of settling, two periods judged, two more bits
+# Jitter run
 BIT_RATE = 25e9
 LEAD_BITS = 32
 JUDGED_BITS = 2 * pattern.PERIOD
 PATTERN_BITS = LEAD_BITS + JUDGED_BITS + 2
 JITTER_STEP = 1e-12
 
-# The clock's rising crossing after each data boundary, in bits: the latch is opaque while D changes
+# Clock phase after each data boundary, in bits
 CLOCK_PHASE = {"latch": 0.25, "flip-flop": 0.5}
 
-# Toggle runs: a sine of 300 mV peak to peak, 8 cycles of settling and 64 judged
+# Toggle runs
 SINE_AMPLITUDE = 0.15
 L2_CENTRE = 1.0
 SETTLE_CYCLES = 8
@@ -54,7 +49,7 @@ LEAST_SWING = 0.25
 TOGGLE_STEP = 0.5e-12
 STEPS_A_CYCLE = 40
 
-# Bisection of the toggle rate to 0.5 GHz: 128 GHz of bracket in 8 halvings
+# Toggle search to 0.5 GHz
 BRACKET = (8e9, 136e9)
 BISECTIONS = 8
 
@@ -113,7 +108,7 @@ def crossings(time, values):
     if len(time) != len(values) or len(time) < 2:
         raise MeasureError("a crossing needs a wave of at least two points")
 
-    # A point exactly on zero takes the sign of the point before it
+    # Give a point on zero the sign before it
     sign = np.sign(values)
     for index in range(1, len(sign)):
         if sign[index] == 0:
@@ -154,7 +149,7 @@ def jitter(output_times, expected, grid, interval):
     if not interval > 0:
         raise MeasureError(f"bit interval {interval!r} must be above zero")
 
-    # Fold each offset into one bit about the circular mean
+    # Fold offsets about the circular mean
     angle = 2 * np.pi * ((output_times - grid) / interval)
     mean = math.atan2(np.mean(np.sin(angle)), np.mean(np.cos(angle))) * interval / (2 * np.pi)
     offset = output_times - grid - mean
@@ -203,7 +198,7 @@ def divides(time, positive, negative, begin, end, cycles=TOGGLE_CYCLES, least=LE
     if len(found) != cycles:
         return False, f"{len(found)} output crossings in {cycles} cycles"
 
-    # Take each rail's extreme between successive crossings, on the side the pair stands
+    # Extremes between crossings
     for name, rail, side in (("P", p, 1), ("N", n, -1)):
         extremes = []
         for left, right in zip(found[:-1], found[1:]):
@@ -242,7 +237,7 @@ def smaller_swing(before_rise, before_fall):
     return min(abs(rise - fall) for rise, fall in zip(before_rise, before_fall))
 
 
-def bisect(passes, low=BRACKET[0], high=BRACKET[1], steps=BISECTIONS):
+def highest_passing(passes, low=BRACKET[0], high=BRACKET[1], steps=BISECTIONS):
     """Return the highest frequency found to pass, by `steps` halvings of [low, high].
 
     The low end must pass and the high end fail; each is run only when the search
@@ -260,7 +255,7 @@ def bisect(passes, low=BRACKET[0], high=BRACKET[1], steps=BISECTIONS):
         else:
             upper = middle
 
-    # Prove an end that the search never left
+    # Prove an end never left
     if lower == low and not passes(low):
         raise MeasureError(f"the cell fails at the bracket's low end, {low / 1e9:g} GHz")
     if upper == high and passes(high):
@@ -271,13 +266,14 @@ def bisect(passes, low=BRACKET[0], high=BRACKET[1], steps=BISECTIONS):
 # Decks
 @dataclass
 class Bench:
-    """One cell at one corner, with its ports and run folder."""
+    """One cell at one corner, with its ports, netlists and run folder."""
 
     cell: library.Cell
     logic: object
     corner: dict
     folder: Path
     ports: list
+    netlists: Path = EXTRACTED
     runs: list = field(default_factory=list)
 
     @property
@@ -289,8 +285,8 @@ class Bench:
         return float(self.corner["vdd"])
 
 
-def prepare(cell, corner_name, runs=RUNS, extracted=EXTRACTED):
-    """Return the bench of a logic cell at a corner."""
+def table_bench(cell, corner_name, runs=RUNS, netlists=EXTRACTED):
+    """Return the bench of a logic cell at a corner, once its netlist and the bias's are whole."""
     corners = spice.corners()
     if corner_name not in corners:
         raise SheetError(f"no corner {corner_name!r}; the specification has {', '.join(corners)}")
@@ -298,8 +294,10 @@ def prepare(cell, corner_name, runs=RUNS, extracted=EXTRACTED):
     if logic is None:
         raise SheetError(f"{cell.name} has no logic, so it has no table")
     arcs(logic)
-    ports = subcircuit_ports(Path(extracted) / f"{cell.name}.spice", cell.name)
-    return Bench(cell, logic, corners[corner_name], Path(runs) / corner_name / cell.name, ports)
+    netlists = Path(netlists)
+    spice.subcircuit_ports(netlists / f"{BIAS}.spice", BIAS)
+    ports = spice.subcircuit_ports(netlists / f"{cell.name}.spice", cell.name)
+    return Bench(cell, logic, corners[corner_name], Path(runs) / corner_name / cell.name, ports, netlists)
 
 
 def instance(bench, label, nodes, supply):
@@ -346,10 +344,10 @@ def clock_bits(count, phase):
 
 def deck(bench, title, body, saved, stop, step):
     """Return a whole deck: models, netlists, supplies, bias, the body and a transient."""
-    netlists = [EXTRACTED / f"{BIAS}.spice", EXTRACTED / f"{bench.name}.spice"]
+    netlists = [bench.netlists / f"{BIAS}.spice", bench.netlists / f"{bench.name}.spice"]
     for path in netlists:
         if not path.is_file():
-            raise SheetError(f"no netlist {library.relative(path)}; run make extract first")
+            raise SheetError(f"no netlist {path}; run make extract first")
     lines = [f"{bench.name} {title} at {bench.corner['name']}", spice.header(bench.corner).rstrip()]
     lines += [f".include {path}" for path in netlists]
     lines += ["vdut vcc_dut 0 {vdd}", "vload vcc_load 0 {vdd}", "vbias vcc_bias 0 {vdd}",
@@ -385,7 +383,7 @@ def delay_body(bench, copy):
         if logic.kind != "buffer":
             body += held("ck", "ck", "ck_n", 1, "L2")
     else:
-        # Change D at each falling clock, or for a latch halfway through its opaque phase
+        # Change D after the falling clock
         late = DELAY_PERIOD / 4 if logic.kind == "latch" else 0.0
         body.append(pattern.pwl("ck", "ck", "ck_n", square, rate, EDGE, "L2"))
         body.append(pattern.pwl("d", "d", "d_n", square[:DELAY_CYCLES + 1], rate / 2, EDGE, start=late))
@@ -466,12 +464,15 @@ def toggle_body(bench, frequency):
         body.append(instance(bench, "dut", {**dict(zip(rails(logic.data), ("q_n", "q"))), **clock, **out}, "vcc_dut"))
         return body + outputs(bench, "q", ("q", "q_n"), ("ck", "ck_n"), copies=1), ("q", "q_n")
 
-    # Two latches in an inverting ring, the second on the swapped clock
+    # Inverting ring of two latches
     second = dict(zip(rails(logic.output), ("m", "m_n")))
     body.append(instance(bench, "dut", {**dict(zip(rails(logic.data), ("m_n", "m"))), **clock, **out}, "vcc_dut"))
     body.append(instance(bench, "second", {**dict(zip(rails(logic.data), ("q", "q_n"))), **swapped, **second}, "vcc_load"))
+
+    # Clock each load latch like the pair's driver. Clocked like the pair's receiver, the
+    # load slows the ring less and the entry comes out higher.
     body += outputs(bench, "q", ("q", "q_n"), ("ck", "ck_n"), copies=1)
-    body += outputs(bench, "m", ("m", "m_n"), ("ck", "ck_n"), copies=1)
+    body += outputs(bench, "m", ("m", "m_n"), ("ck_n", "ck"), copies=1)
     return body, ("q", "q_n")
 
 
@@ -495,7 +496,7 @@ def toggles(bench, frequency):
 # Tables
 def measure(bench):
     """Return every entry of one cell's table at one corner, by key."""
-    began = clock.time()
+    began = monotonic()
     print(f"measuring {bench.name} at {bench.corner['name']}", flush=True)
     found = {}
     for arc in arcs(bench.logic):
@@ -505,13 +506,13 @@ def measure(bench):
         if copy == "clock" or bench.logic.kind == "buffer":
             found["swing"], found["tail_current"] = swing, tail
     found["jitter"] = measure_jitter(bench)
-    found["toggle"] = bisect(lambda frequency: toggles(bench, frequency)) / 1e9
-    print(f"measured {bench.name} at {bench.corner['name']} in {clock.time() - began:.0f} s, {len(bench.runs)} runs", flush=True)
+    found["toggle"] = highest_passing(lambda frequency: toggles(bench, frequency)) / 1e9
+    print(f"measured {bench.name} at {bench.corner['name']} in {monotonic() - began:.0f} s, {len(bench.runs)} runs", flush=True)
     return found
 
 
-def cpu_seconds(folders):
-    """Return the CPU seconds that ngspice spent in the run folders."""
+def cpu_seconds_of_runs(folders):
+    """Return the CPU seconds that ngspice spent in the listed run folders."""
     total = 0.0
     for folder in folders:
         try:
@@ -570,6 +571,8 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", help="cells to measure; every logic cell where none is named")
     parser.add_argument("--corners", nargs="+", default=list(CORNERS))
     parser.add_argument("--jobs", type=int, default=None, help="ngspice runs at once")
+    parser.add_argument("--netlists", type=Path, default=EXTRACTED, help="folder of the extracted netlists")
+    parser.add_argument("--runs", type=Path, default=RUNS, help="folder of the run folders")
     parser.add_argument("--list", action="store_true", help="print the logic cells, which have tables, and measure nothing")
     arguments = parser.parse_args(argv)
     if arguments.list:
@@ -591,12 +594,12 @@ def main(argv=None):
                 raise SheetError(f"no logic cell {', '.join(sorted(unknown))}")
             cells = [cell for cell in cells if cell.name in arguments.cells]
 
-        # Measure every cell at every corner side by side
-        benches = [prepare(cell, corner) for cell in cells for corner in arguments.corners]
+        # Measure side by side
+        benches = [table_bench(cell, corner, arguments.runs, arguments.netlists) for cell in cells for corner in arguments.corners]
         with ThreadPoolExecutor(max_workers=len(benches)) as pool:
             results = list(pool.map(measure, benches))
 
-        # Write each datasheet's table
+        # Write the tables
         stamp = f"Generated by make datasheets (python -m cml_slices.sheet) on commit {commit[:12]}, from netlists extracted by signoff {version}; do not edit."
         texts = {}
         for cell in cells:
@@ -607,8 +610,8 @@ def main(argv=None):
         for path in texts:
             print(f"wrote the table of {library.relative(path)}")
         runs = [folder for bench in benches for folder in bench.runs]
-        print(f"sheet: {len(runs)} ngspice runs, {cpu_seconds(runs) / 60:.1f} CPU minutes")
-    except (SheetError, MeasureError, spice.SimulationError, library.LibraryError, datasheet.DatasheetError) as error:
+        print(f"sheet: {len(runs)} ngspice runs, {cpu_seconds_of_runs(runs) / 60:.1f} CPU minutes")
+    except (SheetError, MeasureError, spice.SimulationError, spice.NetlistError, library.LibraryError, datasheet.DatasheetError) as error:
         print(f"error: {error}; no table was written", file=sys.stderr)
         return 1
     return 0

@@ -99,6 +99,37 @@ def logical_lines(text):
     return lines
 
 
+class NetlistError(Exception):
+    """A netlist that cannot serve a deck."""
+
+
+def subcircuit_ports(path, name):
+    """Return the ports of a subcircuit that a netlist defines and closes with .ends."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise NetlistError(f"no netlist {path}; run make extract first") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise NetlistError(f"cannot read netlist {path}: {error}") from None
+
+    # Find the definition, then its end
+    lines = logical_lines(text)
+    for at, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
+            for later in lines[at + 1:]:
+                closing = later.split()
+                if closing and closing[0].lower() == ".subckt":
+                    break
+                if closing and closing[0].lower() == ".ends":
+                    return [word for word in words[2:] if "=" not in word]
+            raise NetlistError(f"{path} opens subcircuit {name} but never closes it with .ends; it is truncated")
+    if not text.strip():
+        raise NetlistError(f"{path} is empty")
+    raise NetlistError(f"{path} holds no subcircuit {name}; it is not a SPICE netlist of the cell")
+
+
 def figures(text):
     """Return the figures an ngspice log prints as name = number; fail on errors."""
     error = ERROR.search(text)

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table follows each finding of the plan's design review, and each case of the second review of the plan, to the part of the library that answers it. "Open" names the step of the plan's order of work that will cover the finding. Figures name the run that made them.
+This table follows each finding of the plan's design review, "Design review of the architecture", and each case of the second review of the plan, to the part of the library that answers it: what the design does, and which run or test shows it. "Open" names the cell, bench or issue that will answer a finding not yet answered. Figures name the run that made them.
 
 Findings of the first review
 ----------------------------
@@ -24,12 +24,12 @@ Findings of the first review
      - A two-level tail reached 1.47 to 1.50 V with a 0.4 V emitter drop.
      - high
      - Every tail's emitter resistor drops 0.5 V (rppd 1 by 1.665 um at 1 mA); every follower sink has at least 1 mA.
-     - The same ``vce`` bench, which drives the two-level cml_latch_1 and cml_dff_1 with a 10 GHz L2 clock. Follower sinks are open until the level shifter (step 6).
+     - The same ``vce`` bench, which drives the two-level cml_latch_1 and cml_dff_1 with a 10 GHz L2 clock. Open: the follower sinks, which come with the level shifters cml_ls_1 and cml_ls_4.
    * - 3
      - An output pair on one track pair cannot be strapped to the next slice's input pair on another.
      - high
      - A level's inputs and outputs share two tracks (``cml_slices/template.py``); cml_buf_1 draws A and Y on DATA1.
-     - Open: LVS of cml_comparator and the strap-length test come with the stack generator (step 8).
+     - Open: LVS of cml_comparator and the test that the P and N straps of every pair have equal length, which come with the comparator stack's generator.
    * - 4
      - A 0.48 um fill breaks TM1.a and TM2.a.
      - high
@@ -39,17 +39,17 @@ Findings of the first review
      - Coherent sampling puts samples on zero crossings.
      - high
      - Offset input frequency, each decision judged at its own sampling instant.
-     - Open: the comparator study (step 8).
+     - Open: the comparator bench and the comparator study, with a case in ``tests/cases/`` whose phase puts a sample on a zero crossing.
    * - 6
      - A unit latch cannot recover from 7 mV in 19 ps.
      - high
      - The recovery time is a stretch row; cml_latch_4 serves the comparator.
-     - Open: the latch regeneration study (step 4).
+     - Open: the latch regeneration study and the ``latch_regeneration`` row, which stand on ``signoff/pending``.
    * - 7
      - CI would take about 250 CPU minutes.
      - high
      - The budget is in CPU minutes; every bench result is made once a CI run.
-     - Each landing's closing note gives CI's wall time and CPU minutes. ``python -m cml_slices.characterise`` (``make characterise``) prints the run count and the ngspice CPU minutes of each cell at each corner, and one deck holds the nine points of an arc.
+     - ``.ci/run`` prints the wall time of ``make``, of ``make check`` and of the whole run, and the CPU time of its children. ``python -m cml_slices.characterise`` (``make characterise``) prints the run count and the ngspice CPU minutes of each cell at each corner, ``python -m cml_slices.sheet`` and ``python -m remeasure`` print the ngspice CPU minutes of their runs, and ``make block`` prints OpenROAD's CPU time. One deck holds the nine points of an arc.
    * - 8
      - A halved delay hides inside 5% or 2 ps.
      - medium
@@ -64,7 +64,7 @@ Findings of the first review
      - The PRBS block feeds an L1 output into an L2 input and can lock at zero.
      - medium
      - A second cml_ls_1 on the tap, a START pair through a cml_and2_1.
-     - The project's level check, ``make levels`` (``python -m cml_slices.levels``) in ``make check``, takes each cell pin's level from its generator's ``LEVELS`` and fails ``block/cml_prbs7.v`` where a net joins an L1 pin to an L2 pin; ``tests/test_levels.py`` holds it to one wrong connection in each sense. Open: the tap's cml_ls_1 (step 7) and the START pair through cml_and2_1 (step 6).
+     - The project's level check, ``make levels`` (``python -m cml_slices.levels``) in ``make check``, takes each cell pin's level from its generator's ``LEVELS`` and fails ``block/cml_prbs7.v`` where a net joins an L1 pin to an L2 pin; ``tests/test_levels.py`` holds it to one wrong connection in each sense. Open: the tap's second cml_ls_1 and the START pair through cml_and2_1, which come with the level shifters and the AND2; until then the block routes as a shift register.
    * - 11
      - Liberty delays at the differential crossing disagree with sign-off.
      - medium
@@ -81,10 +81,10 @@ Findings of the first review
      - VB is 1.0 um of Metal5. cml_bias holds VB in a loop around the beta helper QH, so the base current of 64 tails moves VB little with no large standing current.
      - The ``bias_load_regulation`` row, run by the ``bias`` bench on the extracted cml_bias at typ, slow and fast.
 
-Findings measured on the landed slices
---------------------------------------
+Findings on the landed slices and the changed plan
+--------------------------------------------------
 
-These came from measurements of the landed slices after extraction, not from reading the plan.
+The failing cases below are the review's own figures. They came from measurements of the landed slices, their decks and their measurement code, except findings 25 to 28 and 40, which came from reading the plan as it changed. The review gives no severity from finding 14 on, and a row without one of its own says "not rated".
 
 .. list-table::
    :header-rows: 1
@@ -130,11 +130,46 @@ These came from measurements of the landed slices after extraction, not from rea
      - high
      - The ``vce`` bench holds every logic cell twice, at its rated load and unloaded, at all three corners. The leaner fast-corner tail current of the new bias leaves 20 mV or more to spare.
      - The ``vbc_max`` and ``vce_max`` rows in ``signoff run signoff/cml.toml``; ``tests/test_vce.py`` tests the unloaded copy, and ``tests/test_fast_corner.py`` runs both measured cml_dff_1 cases on the schematics against 0.38 V.
+   * - 21
+     - cml_dff_1's setup for D rising with 40 ps clock and data slews, found by a 0.5 ps sweep of the gap at the table's least load, was 12.5 ps at typ against 7.57 ps in the Liberty, and 18.5 ps at slow against 11.43 ps. Sign-off simulates a constraint table again only at its 5 by 5 ps point.
+     - not rated
+     - Setup and hold are found at the least load of the cell's delay table, and the project's re-measurement simulates every point of every constraint table again.
+     - Open until the issue "Liberty on settled edges, with every constraint point measured again". Today the characteriser races each constraint with 10 fF on each output rail, and ``tests/test_setup_sweep.py`` compares one setup of cml_latch_1, at 5 ps slews, with a sweep of the gap.
+   * - 22
+     - cml_dff_1's CK to Q_N fall was 9.525 ps on the first edge after rest, as tabled, and 8.728 ps one cycle later; the Liberty mixed first-edge rise arcs with later-edge fall arcs.
+     - not rated
+     - Every delay, slew and constraint is measured on an edge that follows at least one full cycle of the same inputs, and the table keeps the worse of the first and the later edge.
+     - Open until the issue "Liberty on settled edges, with every constraint point measured again". Today the characteriser's clock deck takes Q's rise from the first clock edge after rest and its fall from the second.
+   * - 23
+     - The extracted cml_latch_1 added about 3.1 mV to its differential output at the clock edge with no input, an offset of 0.5 to 1 mV: -1 mV took 41.4 ps to resolve against 25.5 ps for +1 mV. The hold pair's emitter node had 0.743 fF to Q_N and 0.470 fF to Q, while the schematic is symmetric.
+     - not rated
+     - The pair-balance rule covers a cell's inner differential nodes too: a latch's output nodes as its hold pair sees them, the emitter nodes of each pair, and a flip-flop's M and M_N.
+     - Open until the issue "Series-gated AND2 and XOR2, with the input-swap fault". Today the pair-balance check, ``cml_slices/balance.py``, judges port pairs only.
    * - 24
      - Five clocked cells load each clock rail with 125 to 127 fF of pins, against the 86.8 to 88.5 fF ``max_capacitance`` of a unit cell.
      - high
      - cml_ls_4 drives the clock, and the block's clock is split into two nets.
-     - Open: cml_ls_4 comes in step 7. Until then the block's clock pair is a block port, and its pins load each rail with about 210 fF, which ``block/README.md`` states for the source that drives it.
+     - Open: the level shifter cml_ls_4, with the block's clock split into two nets. Until then the block's clock pair is a block port, and its pins load each rail with about 210 fF, which ``block/README.md`` states for the source that drives it.
+   * - 25
+     - In a plain series-gated AND2 with A and B high, the lower B_N device sees Y at VCC over an emitter at VCC - 2 Vbe: 1.85 V at -40 C, 1.76 V at 27 C and 1.60 V at 125 C (schematic, 1 mA, B through a 1 mA follower).
+     - not rated
+     - cml_and2_1 has a cascode npn13G2 with its base on VCC in that branch, and a dummy collector on Y_N that keeps the pair balanced.
+     - Open until the issue "Series-gated AND2 and XOR2, with the input-swap fault". cml_and2_1's fixture then puts it in the ``vce`` bench, whose ``vce_max`` and ``vbc_max`` rows judge it at its rated load and unloaded.
+   * - 26
+     - Two cml_latch_4 load each clock rail with about 115 fF. A unit level shifter's rail falls at its 1 mA sink current, 8.7 mV/ps at typ, so it swings 136 mV in the 15.6 ps half period of 32 GS/s and 217 mV at 20 GS/s, under 250 mV.
+     - not rated
+     - The comparator stack's clock comes from cml_ls_4, and the stack generator holds each strapped net within its driver's ``max_capacitance``.
+     - Open until the issue "Emitter-follower level shifters cml_ls_1 and cml_ls_4"; the capacitance rule comes with the comparator stack's generator.
+   * - 27
+     - The old budget summed to 120 CPU minutes, exactly 2 cores for 60 minutes, before a third corner (characterisation at least 37.5 CPU minutes) and a re-measurement of every constraint point by bisection (about 1700 transients, 26 CPU minutes).
+     - not rated
+     - The budget is the one of finding 40, and each constraint point is measured again by two runs, at the tabled value less and plus the tolerance, which show that the true value lies within it.
+     - Open. ``.ci/run`` and the project's tools print wall and CPU times, as finding 7 says, and the README's table of commands gives the times of ``.ci/run`` on commit 0cdad94 on an 8-core machine, but no check holds a run to the budget. A CI run of the whole library within the budget, with its CPU minutes by step, would answer the finding; the two-run re-measurement comes with the issue "Liberty on settled edges, with every constraint point measured again".
+   * - 28
+     - The plan let the AND2 swap fault name ``spec:vbc_max``, a row over the whole library, which the unpatched library could already fail (finding 20). A schematic trial of the swapped gate at its declared levels gave Y - Y_N of -18 mV where +300 mV was due.
+     - not rated
+     - The ``and2_swap_inputs`` fault keeps the declared levels and names ``logic:cml_and2_1`` alone.
+     - Open until the issue "Series-gated AND2 and XOR2, with the input-swap fault"; the fault stands on ``signoff/pending`` as ``plan:fault:and2_swap_inputs``.
    * - 29
      - While VCC ramped from 0 V in 1 us, QA's Vce rose to 1.60 to 1.69 V for 55 to 90 ns as VCC passed 2.0 to 2.3 V, because QA barely conducted and QC's Vbe shrank; in a 1 ns ramp QH reached 1.72 to 1.76 V for 0.5 ns while VB lagged. The ``vce_max`` row ran only at full supply.
      - high
@@ -145,11 +180,26 @@ These came from measurements of the landed slices after extraction, not from rea
      - medium
      - No deck sets a nodeset on VB; every simulation keeps ``rshunt=1e9``, the start that converged at every corner for the least CPU over one delay, one setup and one leakage deck of cml_dff_1 and the bias, vce and startup benches.
      - ``studies/operating_point/report.md``, made by ``studies/operating_point/run.py``, which runs each deck with four starts at typ, slow and fast and reads the method from each log; ``tests/test_operating_point.py`` tests its log reader and its pick of the cheapest start. Every start still needs true gmin stepping at slow and fast, so ``plan:bias:convergence`` stays open.
+   * - 32
+     - A two-latch ring whose extra load latch is clocked like the receiving latch toggles at 32.5 GHz at typ and 24.5 GHz at slow; clocked like the driving latch, at 29 and 21.5 GHz, as tabled. The table's generator mixed the two.
+     - not rated
+     - ``python -m cml_slices.sheet`` and ``python -m remeasure`` both clock each extra load latch of the ring like the latch that drives its pair, the phase that gives the lower rate, and the README's table of datasheet conditions states it.
+     - A test in ``tests/test_sheet.py``, which fails where the two tools' ring decks differ in that phase.
+   * - 33
+     - cml_buf_1's typ table and cml_dff_1's slow table with rise and fall swapped passed ``python -m remeasure``, because the 2 ps allowance covers the swap and nothing checked rise less fall against the mismatch entry. A slow delay in the typ row of the buffer or latch (1.33 and 1.94 ps apart) also passed.
+     - not rated
+     - ``python -m remeasure`` fails a table whose rise less fall differs from its own mismatch entry beyond the mismatch tolerance, or has the other sign. The delay allowance is the specification's and stays, so a slow delay within it in a typ row still passes.
+     - A test in ``tests/test_remeasure.py``.
+   * - 37
+     - Turning ``race.level == level`` into ``!=`` in the characteriser swapped the rise and fall constraint tables of every setup and hold arc of cml_latch_1 (typ setup rise at 40/40 ps from 14.84 to 16.06 ps), and every test passed. The review's seeded draw of mutants (seed 20261221) killed 20 of 30.
+     - not rated
+     - A test runs ``constraint_arcs`` of ``cml_slices/characterise.py`` on a committed fixture of race results and fails where a rise and a fall constraint table are swapped.
+     - That test, in ``tests/test_characterise.py``.
    * - 40
      - CI on a 2-core machine: 94 CPU minutes at 8 cells, and 63 real tails in the ``vce`` bench would add 72 to 126 CPU minutes.
      - high
      - The 64-tail cases of the bias, startup, loop and vce benches use ``tails63`` (``benches/tails63.inc``): one cml_buf_1 whose VB current a current-controlled source draws 62 times again. ngspice's ``m`` on a cml_buf_1 instance does not serve, because the kit's npn13G2 sets ``m=1`` on its inner device. The budget is 150 CPU minutes, 30 minutes on 8 cores; a 2-core machine stays a known risk of about 75 minutes.
-     - ``studies/multiplied_tail/report.md``: VB with ``tails63`` is within 0.01 mV of VB with 63 real buffers at typ, slow and fast, -40 and 125 C. Each landing's closing note gives CI's wall time and CPU minutes by step.
+     - ``studies/multiplied_tail/report.md``: VB with ``tails63`` is within 0.01 mV of VB with 63 real buffers at typ, slow and fast, -40 and 125 C. ``.ci/run`` and the project's tools print the times of finding 7.
 
 Cases of the second review
 --------------------------
@@ -165,7 +215,7 @@ Cases of the second review
    * - 1
      - START and enable of cml_prbs7 reach L2 inputs with no level shifter.
      - not built yet
-     - The block comes in step 3. Its rule: START and enable are L1 ports, each reaches its cml_and2_1 B input through a cml_ls_1. The level check, ``make levels``, fails on a block port with no declared level or an unknown one, as ``tests/test_levels.py`` shows. The case stands on ``signoff/pending``.
+     - The block ``cml_prbs7`` routes as a shift register today, with no START or enable. Its rule: START and enable are L1 ports, each reaches its cml_and2_1 B input through a cml_ls_1. The level check, ``make levels``, fails on a block port with no declared level or an unknown one, as ``tests/test_levels.py`` shows. The case stands on ``signoff/pending``.
    * - 2
      - Swing could fall below 250 mV at -40 C with every row met.
      - already handled
@@ -173,8 +223,8 @@ Cases of the second review
    * - 3
      - The output driver saturates into an AC-coupled 50 ohm load.
      - not built yet
-     - cml_outdrv_1 comes in step 7. Its rule: each PAD needs a DC-coupled 50 ohm to VCC, through a bias tee for a grounded instrument, stated in its port table and datasheet and used as the load of its benches. The case stands on ``signoff/pending``.
+     - The output driver cml_outdrv_1 is not built yet. Its rule: each PAD needs a DC-coupled 50 ohm to VCC, through a bias tee for a grounded instrument, stated in its port table and datasheet and used as the load of its benches. The case stands on ``signoff/pending``.
    * - 4
      - A follower sink with a series diode breaks the Vbc limit when cold at low supply.
      - still open
-     - A follower at the L1 low level with a series-diode sink on the cml_bias schematic (``studies/follower_sink/run.py``, one operating point each) gave a forward Vbc of 0.424 V at typ, 0.453 V at slow and 0.399 V at fast, 3.135 V and -40 C, with the reference bias of the fast-corner issue; the bias that followed VCC gave 0.459 and 0.477 V at typ and slow. A series rppd dropping about 0.83 V gave 0.324, 0.340 and 0.314 V, with Vce at most 1.05 V at 3.465 V and 125 C. The rule for cml_ls_1 (step 7): its sink's series element leaves forward Vbc at most 0.35 V at 3.135 V and -40 C. The case stands on ``signoff/pending``.
+     - A follower at the L1 low level with a series-diode sink on the cml_bias schematic (``studies/follower_sink/run.py``, one operating point each) gave a forward Vbc of 0.424 V at typ, 0.453 V at slow and 0.399 V at fast, 3.135 V and -40 C, with the reference bias of the fast-corner issue; the bias that followed VCC gave 0.459 and 0.477 V at typ and slow. A series rppd dropping about 0.83 V gave 0.324, 0.340 and 0.314 V, with Vce at most 1.05 V at 3.465 V and 125 C. The rule for the level shifter cml_ls_1: its sink's series element leaves forward Vbc at most 0.35 V at 3.135 V and -40 C. The case stands on ``signoff/pending``.

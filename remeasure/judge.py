@@ -31,3 +31,14 @@ def agrees(entry, unit, table, measured):
     if kind == "signed":
         return difference <= max(FRACTION * abs(table), SIGNED_FLOOR) and sign(measured) == sign(table)
     return difference <= FRACTION * abs(table)
+
+
+def consistent(rise, fall, mismatch):
+    """Return whether a table's rise less fall agrees with its own mismatch entry.
+
+    Rounding both delays to the table's digits can turn a small mismatch into zero,
+    so only a difference of the opposite sign fails on sign.
+    """
+    difference = rise - fall
+    within = abs(difference - mismatch) <= max(FRACTION * abs(mismatch), SIGNED_FLOOR)
+    return within and difference * mismatch >= 0

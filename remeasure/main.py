@@ -1,15 +1,12 @@
 """Re-measurement of logic cells' tables."""
 
-# This tool shares no measurement code with the datasheet generator: it imports nothing
-# from cml_slices, and its benches, model lines, ngspice runs, 2^7-1 generator and reader of
-# binary raw files are its own.
-
 import argparse
 import os
 import shutil
 import sys
 from pathlib import Path
 
+# Import nothing from cml_slices: the tool shares no measurement code with the datasheets
 from . import benches, cells, judge, kit, runner, sheet, waves
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -120,6 +117,24 @@ def measure(kind, outcomes):
     return figures, toggles
 
 
+def check_arcs(cell, corner, table):
+    """Print one line for each arc whose rise less fall disagrees with its mismatch entry; return their count."""
+    differ = 0
+    for entry in table.units:
+        if not entry.endswith("_mismatch"):
+            continue
+        arc = entry.removesuffix("_mismatch")
+        missing = [f"{arc}_{edge}" for edge in ("rise", "fall") if f"{arc}_{edge}" not in table.values]
+        if missing:
+            raise sheet.SheetError(f"{table.path}: {entry} has no {' and '.join(missing)} beside it")
+        rise, fall, mismatch = (table.values[f"{arc}_{edge}"][corner] for edge in ("rise", "fall", "mismatch"))
+        if not judge.consistent(rise, fall, mismatch):
+            differ += 1
+            print(f"{cell} {corner} {arc}: table rise less fall {rise - fall:.4g} ps, its mismatch {mismatch:g} ps,"
+                  " differs from its own mismatch entry")
+    return differ
+
+
 def compare(cell, corner, table, figures, toggles):
     """Print one line for each entry at a corner; return the count of entries that differ."""
     differ = 0
@@ -127,7 +142,7 @@ def compare(cell, corner, table, figures, toggles):
         value = table.values[entry][corner]
         head = f"{cell} {corner} {entry}: table {value:g} {unit}"
 
-        # Judge toggle by its two runs
+        # Toggle from two runs
         if entry == "toggle":
             words, wrong = [], []
             for name, (factor, should) in benches.TOGGLE_RUNS.items():
@@ -142,7 +157,7 @@ def compare(cell, corner, table, figures, toggles):
                 print(f"{head}, {' and '.join(words)}, agrees")
             continue
 
-        # Judge a figure by its tolerance
+        # Figure within tolerance
         measured = figures[entry]
         if judge.agrees(entry, unit, value, measured):
             print(f"{head}, measured {measured:.4g} {unit}, agrees")
@@ -174,7 +189,7 @@ def remeasure(options):
     specified = kit.corners(options.limits)
     kit.root()
 
-    # Read each cell's table and pick its corners, each once
+    # Tables and corners
     plan = []
     for cell in dict.fromkeys(options.cells):
         kind = cells.kind(cell)
@@ -190,7 +205,7 @@ def remeasure(options):
                 raise ToolError(f"{table.path}: the table has no column for corner {corner}")
             plan.append((cell, kind, corner, table))
 
-    # Run every bench
+    # Benches
     work = []
     for cell, kind, corner, table in plan:
         work += benches.benches(cell, kind, specified[corner], options.netlists, table.values["toggle"][corner])
@@ -203,7 +218,7 @@ def remeasure(options):
         print(f"remeasure: {len(errors)} of {len(work)} runs failed; {minutes:.1f} CPU minutes", flush=True)
         return 2
 
-    # Measure and compare each cell at each corner
+    # Measure and compare
     compared = differ = 0
     failures = []
     for cell, kind, corner, table in plan:
@@ -213,10 +228,11 @@ def remeasure(options):
         except waves.MeasureError as error:
             failures.append(f"{cell} at {corner}: {error}")
             continue
+        differ += check_arcs(cell, corner, table)
         differ += compare(cell, corner, table, figures, toggles)
         compared += len(table.units)
 
-    # Summarise
+    # Summary
     print(f"remeasure: {compared} entries compared, {len(work)} runs, {minutes:.1f} CPU minutes", flush=True)
     if failures:
         for failure in failures:

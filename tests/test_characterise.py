@@ -1,14 +1,16 @@
 """Characteriser measures, bisection and tables."""
 
+import json
 import math
 
 import numpy as np
 import pytest
 
-from cml_slices import characterise, spice
+from cml_slices import characterise, library, spice
 from cml_slices.characterise import CharacteriseError, Edge, Event, Outcome, Switch
 from cml_slices.logic import FlipFlop, Latch
 from cml_slices.waves import read_raw
+from conftest import ROOT
 
 
 # Levels of the configuration
@@ -144,3 +146,58 @@ def test_each_window_ends_inside_the_run_and_before_the_next_ramp():
     assert [edge.time for edge, _, _ in found] == [100e-12, 300e-12]
     assert found[0][2] < 300e-12 - edges[0].ramp / 2
     assert found[1][1] < 300e-12 - edges[0].ramp / 2 and found[1][2] < 500e-12
+
+
+# Constraint tables from a fixture of races
+RACES = ROOT / "tests" / "cases" / "characterise"
+
+
+def race_fixture(name):
+    """Return a Setup of a clocked cell and its (race, gap) results, from a committed race fixture."""
+    cell = next(cell for cell in library.read() if cell.name == name)
+    logic = library.logic(cell)
+    levels = {rail: (2.9, 3.2) for pair in logic.inputs for rail in characterise.rails(pair)}
+    setup = characterise.Setup(cell, logic, {"name": "typ", "vdd": 3.3}, [], levels, ROOT / "build" / "unused")
+    records = json.loads((RACES / f"races_{name}_typ.json").read_text())["races"]
+    results = []
+    for race in characterise.races(logic):
+        record = next(record for record in records if (record["kind"], record["level"], record["related_slew"], record["constrained_slew"])
+                      == (race.kind, race.level, race.related_slew, race.constrained_slew))
+        results.append((race, record["gap"]))
+    return setup, results
+
+
+def rail_rises(setup, race, gap, rail):
+    """Tell from a race's PWL source whether an input rail rises."""
+    copy = characterise.race_copy(setup.logic, race, gap, characterise.FIRST_EDGE)
+    points = characterise.source(setup, rail, 0, copy.start, copy.edges).split("pwl(")[1].rstrip(")").split()
+    return float(points[-1]) > float(points[1])
+
+
+def test_latch_setup_tables_take_each_data_edge_at_40_ps():
+    setup, results = race_fixture("cml_latch_1")
+    arc = next(arc for arc in characterise.constraint_arcs(setup, results) if (arc.pin, arc.related, arc.timing_type) == ("D", "CK", "setup_falling"))
+    rise, fall = arc.tables["rise_constraint"][1][1], arc.tables["fall_constraint"][1][1]
+    print(f"cml_latch_1 typ, D to CK setup at 40 by 40 ps: rise {rise * 1e12:.3f} ps, fall {fall * 1e12:.3f} ps")
+    assert rise == pytest.approx(14.844e-12, abs=1e-15)
+    assert fall == pytest.approx(16.113e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("name", ["cml_latch_1", "cml_dff_1"])
+def test_each_constraint_table_comes_from_races_that_move_its_pin_its_way(name):
+    setup, results = race_fixture(name)
+    ends = (characterise.SLEWS[0], characterise.SLEWS[-1])
+    told = 0
+    for arc in characterise.constraint_arcs(setup, results):
+        kind = arc.timing_type.split("_")[0]
+        for table, rising in (("rise_constraint", True), ("fall_constraint", False)):
+            for i, related_slew in enumerate(ends):
+                for j, constrained_slew in enumerate(ends):
+                    pair = [(race, gap) for race, gap in results if race.kind == kind
+                            and race.related_slew == related_slew and race.constrained_slew == constrained_slew]
+                    right = [gap for race, gap in pair if rail_rises(setup, race, gap, arc.pin) == rising]
+                    assert len(pair) == 2 and len(right) == 1
+                    assert arc.tables[table][i][j] == right[0]
+                    told += pair[0][1] != pair[1][1]
+    print(f"{name}: {told} table points whose two data edges have different gaps")
+    assert told > 0

@@ -126,7 +126,17 @@ def test_largest_difference_in_both_orders(name, worst, longer, difference, perc
     assert pair.difference_ff == pytest.approx(capacitance, abs=1e-9)
     lines = pairs.summary(found)
     assert lines[0].startswith(f"Largest length difference: {worst}, {difference:.3f} um")
-    assert lines[1].startswith(f"Largest capacitance difference: {heavier}, {capacitance:.3f} fF")
+    assert lines[1].startswith("Largest length difference in percent: ")
+    assert lines[2].startswith(f"Largest capacitance difference: {heavier}, {capacitance:.3f} fF")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_by_length_and_by_percent_are_named_apart(order):
+    found = [pairs.Pair("X", "X_N", 10.0, 9.0, 0, 0), pairs.Pair("Y", "Y_N", 1.5, 2.0, 0, 0)][::order]
+    lines = pairs.summary(found)
+    print("\n".join(lines))
+    assert lines[0] == "Largest length difference: X/X_N, 1.000 um, 10.0 % of the longer rail (P)."
+    assert lines[1] == "Largest length difference in percent: Y/Y_N, 25.0 % of the longer rail (N), 0.500 um."
 
 
 def test_first_of_equal_differences():
@@ -220,7 +230,8 @@ def test_command_writes_the_report(tmp_path):
     rows = {line.split()[0]: line.split() for line in lines if line.startswith(("A/", "B/", "C/"))}
     assert rows["A/A_N"] == ["A/A_N", "4.350", "3.930", "0.420", "9.7", "P", "1", "1", "5.120", "4.820"]
     assert rows["B/B_N"] == ["B/B_N", "2.000", "3.000", "1.000", "33.3", "N", "1", "2", "2.000", "3.100"]
-    assert lines[-2] == "Largest length difference: B/B_N, 1.000 um, 33.3 % of the longer rail (N)."
+    assert lines[-3] == "Largest length difference: B/B_N, 1.000 um, 33.3 % of the longer rail (N)."
+    assert lines[-2] == "Largest length difference in percent: B/B_N, 33.3 % of the longer rail (N), 1.000 um."
     assert lines[-1].startswith("Largest capacitance difference: B/B_N, 1.100 fF")
 
 

@@ -510,6 +510,7 @@ class Stand:
     """A stand-in table of one entry at one corner."""
 
     def __init__(self, entry, unit, value):
+        self.path = "stand-in"
         self.units = {entry: unit}
         self.values = {entry: {"typ": value}}
 
@@ -545,6 +546,40 @@ def test_a_mismatch_of_the_other_sign_says_so(capsys):
     print(line)
     assert differ == 1
     assert line.endswith("and in sign")
+
+
+@pytest.mark.parametrize("rise, fall, mismatch, expected", [
+    (7.1, 6.9, 0.18, True),
+    (6.9, 7.1, 0.18, False),
+    (7.0, 7.0, 0.004, True),
+    (10.0, 8.81, 1.0, True),
+    (10.0, 8.79, 1.0, False),
+    (10.0, 9.19, 1.0, True),
+    (10.0, 9.21, 1.0, False),
+    (10.0, 10.02, 0.05, False),
+    (10.0, 10.29, -0.1, True),
+    (10.0, 10.31, -0.1, False),
+])
+def test_rise_less_fall_must_agree_with_the_mismatch_entry(rise, fall, mismatch, expected):
+    print(f"rise {rise} fall {fall} mismatch {mismatch}: {'consistent' if expected else 'inconsistent'}")
+    assert judge.consistent(rise, fall, mismatch) is expected
+
+
+def test_a_table_with_rise_and_fall_swapped_differs_from_itself(tmp_path, capsys, monkeypatch):
+    run_all, measure = fake_runs(BUFFER, TOGGLED)
+    monkeypatch.setattr(runner, "run_all", run_all)
+    monkeypatch.setattr(main, "measure", measure)
+    code = main.main(["cml_buf_1", "--sheet", str(CASES / "cml_buf_1_swapped.rst"), "--runs", str(tmp_path)])
+    lines = capsys.readouterr().out.strip().splitlines()
+    print("\n".join(lines))
+    assert code == 1
+    assert "cml_buf_1 typ a_y: table rise less fall -0.2 ps, its mismatch 0.18 ps, differs from its own mismatch entry" in lines
+    assert lines[-1] == "remeasure: 1 entry differs from the datasheet"
+
+
+def test_a_mismatch_without_its_delays_fails(capsys):
+    with pytest.raises(sheet.SheetError, match="a_y_mismatch has no a_y_rise and a_y_fall beside it"):
+        main.check_arcs("cml_buf_1", "typ", Stand("a_y_mismatch", "ps", 0.1))
 
 
 # Corners, models and benches
@@ -853,8 +888,6 @@ def test_the_tool_imports_nothing_from_the_generator():
     assert loaded == "False"
     opening = (PACKAGE / "__init__.py").read_text().split('"""')[1]
     assert "shares no measurement code with the datasheet generator" in opening
-    head = "\n".join((PACKAGE / "main.py").read_text().splitlines()[:6])
-    assert "shares no measurement code with the datasheet generator" in head
 
 
 # RC fixture against a hand calculation

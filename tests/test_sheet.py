@@ -177,7 +177,7 @@ def counting(limit):
 @pytest.mark.parametrize("limit, found", [(40.2e9, 40.0e9), (39.9e9, 39.5e9), (8.3e9, 8.0e9), (135.6e9, 135.5e9)])
 def test_bisection_finds_the_grid_point_below_the_limit(limit, found):
     passes, calls = counting(limit)
-    result = sheet.bisect(passes)
+    result = sheet.highest_passing(passes)
     print(f"limit {limit / 1e9} GHz -> {result / 1e9} GHz in {len(calls)} runs")
     assert result == pytest.approx(found)
     assert len(calls) <= sheet.BISECTIONS + 1
@@ -185,26 +185,26 @@ def test_bisection_finds_the_grid_point_below_the_limit(limit, found):
 
 def test_bisection_takes_eight_runs_inside_the_bracket():
     passes, calls = counting(50e9)
-    sheet.bisect(passes)
+    sheet.highest_passing(passes)
     assert len(calls) == 8
 
 
 def test_bisection_that_never_passes_fails():
     passes, _ = counting(7.9e9)
     with pytest.raises(MeasureError, match="low end"):
-        sheet.bisect(passes)
+        sheet.highest_passing(passes)
 
 
 def test_bisection_that_always_passes_fails():
     passes, _ = counting(200e9)
     with pytest.raises(MeasureError, match="high end"):
-        sheet.bisect(passes)
+        sheet.highest_passing(passes)
 
 
 @pytest.mark.parametrize("low, high, steps", [(10e9, 8e9, 8), (0, 8e9, 8), (8e9, 136e9, 0)])
 def test_bad_bracket_fails(low, high, steps):
     with pytest.raises(MeasureError):
-        sheet.bisect(lambda frequency: True, low, high, steps)
+        sheet.highest_passing(lambda frequency: True, low, high, steps)
 
 
 # Clock of the jitter run
@@ -278,3 +278,100 @@ def test_rc_fixture_matches_the_step_response(tmp_path, ngspice):
     print(f"measured {spread * 1e12:.4f} ps, hand {hand * 1e12:.4f} ps; mean {mean * 1e12:.3f} ps between {earliest * 1e12:.3f} and {latest * 1e12:.3f}")
     assert spread == pytest.approx(hand, rel=0.05)
     assert earliest < mean < latest
+
+
+# Ring of the latch's toggle run
+LATCH_PORTS = ["D", "D_N", "CK", "CK_N", "Q", "Q_N", "VCC", "VEE", "VB"]
+
+
+def clock_phases(instances):
+    """Return, for each latch that a pair drives, its clock pair beside its driver's: 'same' or 'swapped'.
+
+    instances maps a name to (data pair, clock pair, output pair); a latch whose output
+    drives nothing is a load.
+    """
+    drivers = {frozenset(output): name for name, (_, _, output) in instances.items()}
+    inputs = {frozenset(data) for data, _, _ in instances.values()}
+    found = []
+    for name, (data, clock, output) in sorted(instances.items()):
+        driver = drivers.get(frozenset(data))
+        if driver is None:
+            continue
+        phase = "same" if instances[driver][1] == clock else "swapped"
+        found.append(("load" if frozenset(output) not in inputs else "ring", phase))
+    return sorted(found)
+
+
+def sheet_ring():
+    """Return the latch instances of the sheet's toggle deck, by name."""
+    from cml_slices import library
+
+    cell = next(cell for cell in library.read() if cell.name == "cml_latch_1")
+    bench = sheet.Bench(cell, library.logic(cell), spice.corners()["typ"], ROOT / "build" / "unused", LATCH_PORTS)
+    body, _ = sheet.toggle_body(bench, 30e9)
+    found = {}
+    for line in body:
+        words = line.split()
+        if words[0].startswith("x") and words[-1] == "cml_latch_1":
+            nodes = dict(zip(LATCH_PORTS, words[1:-1]))
+            found[words[0]] = ((nodes["D"], nodes["D_N"]), (nodes["CK"], nodes["CK_N"]), (nodes["Q"], nodes["Q_N"]))
+    return found
+
+
+def remeasure_ring():
+    """Return the latch instances of the re-measurement's toggle deck, by name."""
+    from remeasure import benches, kit
+
+    deck = benches.toggle("cml_latch_1", "latch", kit.corners()["typ"], ROOT / "build" / "extracted", 30e9, "toggle_below").deck
+    found = {}
+    for line in deck.splitlines():
+        words = line.split()
+        if words and words[0].startswith("x") and words[-1] == "cml_latch_1":
+            found[words[0]] = (tuple(words[1:3]), tuple(words[3:5]), tuple(words[5:7]))
+    return found
+
+
+def test_clock_phases_name_a_swapped_load():
+    ring = {"xa": (("m_n", "m"), ("ck", "ck_n"), ("q", "q_n")), "xb": (("q", "q_n"), ("ck_n", "ck"), ("m", "m_n")),
+            "xl": (("q", "q_n"), ("ck_n", "ck"), ("z", "z_n"))}
+    print(clock_phases(ring))
+    assert clock_phases(ring) == [("load", "swapped"), ("ring", "swapped"), ("ring", "swapped")]
+
+
+def test_ring_loads_are_clocked_like_their_drivers_in_both_tools():
+    mine, theirs = clock_phases(sheet_ring()), clock_phases(remeasure_ring())
+    print(f"sheet: {mine}\nremeasure: {theirs}")
+    assert mine == theirs == [("load", "same"), ("load", "same"), ("ring", "swapped"), ("ring", "swapped")]
+
+
+# Bad netlists
+@pytest.mark.parametrize("case, says", [
+    ("missing", "no netlist"),
+    ("empty", "is empty"),
+    ("truncated", "never closes it with .ends"),
+    ("lef", "holds no subcircuit cml_buf_1"),
+])
+def test_a_bad_netlist_stops_the_sheet_in_one_line(tmp_path, monkeypatch, capsys, case, says):
+    netlists = tmp_path / "extracted"
+    netlists.mkdir()
+    (netlists / "cml_bias.spice").write_text((ROOT / "build" / "extracted" / "cml_bias.spice").read_text())
+    whole = (ROOT / "build" / "extracted" / "cml_buf_1.spice").read_text()
+    if case == "empty":
+        (netlists / "cml_buf_1.spice").write_text("")
+    elif case == "truncated":
+        (netlists / "cml_buf_1.spice").write_text(whole[:whole.index(".ends")])
+    elif case == "lef":
+        (netlists / "cml_buf_1.spice").write_text((ROOT / "cells" / "cml_buf_1" / "cml_buf_1.lef").read_text())
+    datasheet = ROOT / "cells" / "cml_buf_1" / "cml_buf_1.rst"
+    before = datasheet.read_bytes()
+
+    # Run the sheet on the bad netlist
+    monkeypatch.setattr(sheet, "clean_commit", lambda: "0" * 40)
+    monkeypatch.setattr(sheet, "signoff_version", lambda: "test")
+    status = sheet.main(["cml_buf_1", "--netlists", str(netlists), "--runs", str(tmp_path / "runs")])
+    printed = capsys.readouterr()
+    print(f"{case}: status {status}, stderr {printed.err!r}")
+    assert status == 1
+    assert printed.err.count("\n") == 1 and says in printed.err
+    assert datasheet.read_bytes() == before
+    assert not (tmp_path / "runs").exists()

@@ -8,8 +8,9 @@ import pytest
 from conftest import ROOT, load_script
 from cml_slices import spice
 
-startup = load_script(ROOT / "benches" / "startup.py")
+# Load vce first: startup imports it as a sibling module
 vce = load_script(ROOT / "benches" / "vce.py")
+startup = load_script(ROOT / "benches" / "startup.py")
 
 BIAS = ROOT / "cells" / "cml_bias" / "cml_bias.spice"
 BUFFER = ROOT / "cells" / "cml_buf_1" / "cml_buf_1.spice"

@@ -3,7 +3,7 @@
 import sys
 
 from cml_slices import rules, template
-from cml_slices.drawing import Slice
+from cml_slices.drawing import WIRE, Slice
 from cml_slices.generate import main
 from cml_slices.logic import Bias
 
@@ -69,13 +69,16 @@ MILLER_SIZE = (7.8, 6.0)
 # TopVia1 from the Miller MIM's top plate down to node D, left of the MIM
 LANDING = (14.0, 24.1)
 
+# Half a wire's width
+HALF = WIRE / 2
 
-def horizontal(s, layer, x1, x2, y, width=0.3):
+
+def horizontal(s, layer, x1, x2, y, width=WIRE):
     """Draw a wire of a metal along y from x1 to x2."""
     return s.box(layer, min(x1, x2), y - width / 2, max(x1, x2), y + width / 2)
 
 
-def vertical(s, layer, x, y1, y2, width=0.3):
+def vertical(s, layer, x, y1, y2, width=WIRE):
     """Draw a wire of a metal along x from y1 to y2."""
     return s.box(layer, x - width / 2, min(y1, y2), x + width / 2, max(y1, y2))
 
@@ -84,7 +87,7 @@ def via(s, cut, x, y):
     """Draw one cut with square pads of both its metals."""
     metals = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3")}[cut]
     for metal in metals:
-        s.box(metal, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+        s.box(metal, x - HALF, y - HALF, x + HALF, y + HALF)
     s.cut(cut, x, y)
 
 
@@ -138,14 +141,14 @@ def build():
 
     # Node DA: helper diode collector and base, over the top row to RS
     x = 1.5
-    s.box("Metal1", x - 0.15, helper_diode["B"].bottom, helper_diode["B"].left, helper_diode["B"].top)
-    s.box("Metal1", x - 0.15, helper_diode["C"].bottom, helper_diode["C"].left, helper_diode["C"].top)
-    vertical(s, "Metal1", x, helper_diode["B"].bottom, DA_RUN + 0.15)
+    s.box("Metal1", x - HALF, helper_diode["B"].bottom, helper_diode["B"].left, helper_diode["B"].top)
+    s.box("Metal1", x - HALF, helper_diode["C"].bottom, helper_diode["C"].left, helper_diode["C"].top)
+    vertical(s, "Metal1", x, helper_diode["B"].bottom, DA_RUN + HALF)
     head = diode_feed["bottom"]
     x_end = head.left - 0.3
-    horizontal(s, "Metal1", x - 0.15, x_end + 0.15, DA_RUN)
-    vertical(s, "Metal1", x_end, head.bottom, DA_RUN + 0.15)
-    s.box("Metal1", x_end - 0.15, head.bottom, head.left + 0.1, head.top)
+    horizontal(s, "Metal1", x - HALF, x_end + HALF, DA_RUN)
+    vertical(s, "Metal1", x_end, head.bottom, DA_RUN + HALF)
+    s.box("Metal1", x_end - HALF, head.bottom, head.left + 0.1, head.top)
 
     # VCC: rail taps of RS and RF
     head = diode_feed["top"]
@@ -156,8 +159,8 @@ def build():
 
     # Node HC: helper diode emitter to the helper collector
     x, y = 8.0, middle(helper["C"])[1]
-    s.box("Metal2", helper_diode["E"].right - 0.1, 25.5, x + 0.15, 25.8)
-    vertical(s, "Metal2", x, 25.5, y + 0.15)
+    s.box("Metal2", helper_diode["E"].right - 0.1, 25.5, x + HALF, 25.8)
+    vertical(s, "Metal2", x, 25.5, y + HALF)
     via(s, "Via1", x, y)
     horizontal(s, "Metal1", x, helper["C"].left + 0.1, y, width=0.24)
 
@@ -165,8 +168,8 @@ def build():
     via(s, "Via2", x, y)
     head = helper_bypass["top"]
     x_end, y_end = middle(head)
-    horizontal(s, "Metal3", x - 0.15, x_end + 0.15, y)
-    vertical(s, "Metal3", x_end, y_end, y + 0.15)
+    horizontal(s, "Metal3", x - HALF, x_end + HALF, y)
+    vertical(s, "Metal3", x_end, y_end, y + HALF)
     s.drop(x_end, y_end)
 
     # Node XB: helper base to the base stopper
@@ -193,11 +196,11 @@ def build():
 
     # Node X: QC collector and base, then the X run to RF, RH and the Miller MIM
     x = 1.5
-    s.box("Metal1", x - 0.15, shift["B"].bottom, shift["B"].left, shift["B"].top)
-    s.box("Metal1", x - 0.15, shift["C"].bottom, shift["C"].left, shift["C"].top)
-    s.box("Metal1", x - 0.15, shift["B"].bottom, x + 0.15, shift["C"].top)
+    s.box("Metal1", x - HALF, shift["B"].bottom, shift["B"].left, shift["B"].top)
+    s.box("Metal1", x - HALF, shift["C"].bottom, shift["C"].left, shift["C"].top)
+    s.box("Metal1", x - HALF, shift["B"].bottom, x + HALF, shift["C"].top)
     x = 5.5
-    s.box("Metal1", shift["C"].right - 0.1, shift["C"].bottom, x + 0.15, shift["C"].top)
+    s.box("Metal1", shift["C"].right - 0.1, shift["C"].bottom, x + HALF, shift["C"].top)
     vertical(s, "Metal1", x, shift["C"].bottom, X_RUN)
     s.drop(x, X_RUN)
     x_end = middle(feed["bottom"])[0]
@@ -212,29 +215,29 @@ def build():
 
     # Node CC: QC emitter to the QA collector
     x, y = 8.5, UPPER_ROW
-    s.box("Metal2", shift["E"].right - 0.1, y - 0.15, x + 0.15, y + 0.15)
+    s.box("Metal2", shift["E"].right - 0.1, y - HALF, x + HALF, y + HALF)
     via(s, "Via1", x, y)
     vertical(s, "Metal1", x, y, middle(amplifier["C"])[1])
-    s.box("Metal1", x - 0.15, amplifier["C"].bottom, amplifier["C"].left + 0.1, amplifier["C"].top)
+    s.box("Metal1", x - HALF, amplifier["C"].bottom, amplifier["C"].left + 0.1, amplifier["C"].top)
 
     # Node CC: up in Metal3 and across to the top of RC
     via(s, "Via2", x, y)
     head = bleed["top"]
     x_end, y_end = middle(head)
-    vertical(s, "Metal3", x, y, y_end + 0.15)
-    horizontal(s, "Metal3", x - 0.15, x_end + 0.15, y_end)
+    vertical(s, "Metal3", x, y, y_end + HALF)
+    horizontal(s, "Metal3", x - HALF, x_end + HALF, y_end)
     s.drop(x_end, y_end)
 
     # Node D: QR collector, QA base, RD and the Miller MIM's top plate
     x = 6.2
-    s.box("Metal1", sense["C"].right - 0.1, sense["C"].bottom, x + 0.15, sense["C"].top)
-    s.box("Metal1", x - 0.15, sense["C"].bottom, x + 0.15, amplifier["B"].top)
-    s.box("Metal1", x - 0.15, amplifier["B"].bottom, amplifier["B"].left + 0.1, amplifier["B"].top)
+    s.box("Metal1", sense["C"].right - 0.1, sense["C"].bottom, x + HALF, sense["C"].top)
+    s.box("Metal1", x - HALF, sense["C"].bottom, x + HALF, amplifier["B"].top)
+    s.box("Metal1", x - HALF, amplifier["B"].bottom, amplifier["B"].left + 0.1, amplifier["B"].top)
     x = 13.0
     landing_x, landing_y = LANDING
-    s.box("Metal1", amplifier["B"].right - 0.1, amplifier["B"].bottom, x + 0.15, amplifier["B"].top)
-    vertical(s, "Metal1", x, amplifier["B"].bottom, landing_y + 0.15)
-    horizontal(s, "Metal1", x - 0.15, landing_x, landing_y)
+    s.box("Metal1", amplifier["B"].right - 0.1, amplifier["B"].bottom, x + HALF, amplifier["B"].top)
+    vertical(s, "Metal1", x, amplifier["B"].bottom, landing_y + HALF)
+    horizontal(s, "Metal1", x - HALF, landing_x, landing_y)
     s.cut("TopVia1", landing_x, landing_y)
     half = rules.get("TopVia1.width") / 2 + rules.get("TopVia1.below") + 0.04
     s.stack("Metal1", "Metal5", landing_x - half, landing_y - half, landing_x + half, landing_y + half)
@@ -245,25 +248,25 @@ def build():
     x, y = middle(head)
     via(s, "Via1", x, y)
     vertical(s, "Metal2", x, D_RUN, y)
-    horizontal(s, "Metal2", landing_x - 0.15, x + 0.15, D_RUN)
+    horizontal(s, "Metal2", landing_x - HALF, x + HALF, D_RUN)
     vertical(s, "Metal2", landing_x, landing_y, D_RUN)
 
     # Node C1: QR base, Q1 collector and RL
     x = 7.0
-    s.box("Metal1", sense["B"].right - 0.1, sense["B"].bottom, x + 0.15, sense["B"].top)
-    s.box("Metal1", x - 0.15, sense["B"].bottom, x + 0.15, reference["C"].top)
-    s.box("Metal1", x - 0.15, reference["C"].bottom, reference["C"].left + 0.1, reference["C"].top)
+    s.box("Metal1", sense["B"].right - 0.1, sense["B"].bottom, x + HALF, sense["B"].top)
+    s.box("Metal1", x - HALF, sense["B"].bottom, x + HALF, reference["C"].top)
+    s.box("Metal1", x - HALF, reference["C"].bottom, reference["C"].left + 0.1, reference["C"].top)
     head = reference_load["bottom"]
     x = middle(head)[0]
-    s.box("Metal1", reference["C"].right - 0.1, reference["C"].bottom, x + 0.15, reference["C"].top)
+    s.box("Metal1", reference["C"].right - 0.1, reference["C"].bottom, x + HALF, reference["C"].top)
     vertical(s, "Metal1", x, head.bottom, reference["C"].top)
 
     # Node ER: QR emitter to RT, over Q1's collector
     x, y = 7.6, middle(sense_emitter["top"])[1]
-    s.box("Metal2", sense["E"].right - 0.1, 10.85, x + 0.15, 11.15)
-    vertical(s, "Metal2", x, 10.85, y + 0.15)
+    s.box("Metal2", sense["E"].right - 0.1, 10.85, x + HALF, 11.15)
+    vertical(s, "Metal2", x, 10.85, y + HALF)
     via(s, "Via1", x, y)
-    horizontal(s, "Metal1", x - 0.15, sense_emitter["top"].right, y)
+    horizontal(s, "Metal1", x - HALF, sense_emitter["top"].right, y)
 
     # Node E: Q1 emitter to R1 and R2
     x = E2_X
@@ -276,7 +279,7 @@ def build():
     x, y = E2_X, middle(delta["bottom"])[1]
     s.drop(x, y)
     vertical(s, "Metal3", x, LOWER_ROW, y)
-    s.box("Metal3", x - 0.25, LOWER_ROW - 0.15, x + 0.25, LOWER_ROW + 0.15)
+    s.box("Metal3", x - 0.25, LOWER_ROW - HALF, x + 0.25, LOWER_ROW + HALF)
     s.cut("Via2", x, LOWER_ROW)
 
     # Node BM: Q1 and Q2 bases, RA and RB
@@ -287,9 +290,9 @@ def build():
     vertical(s, "Metal3", x, middle(ratio["B"])[1] - 0.15, BM_RUN)
     via(s, "Via2", x, BM_RUN)
     x_end = middle(lower_arm["top"])[0]
-    horizontal(s, "Metal2", x - 0.15, x_end + 0.15, BM_RUN)
+    horizontal(s, "Metal2", x - HALF, x_end + HALF, BM_RUN)
     head = lower_arm["top"]
-    s.box("Metal1", head.left, head.bottom, head.right, BM_RUN + 0.15)
+    s.box("Metal1", head.left, head.bottom, head.right, BM_RUN + HALF)
     via(s, "Via1", x_end, BM_RUN)
     head = upper_arm["bottom"]
     x, y = middle(head)
@@ -308,7 +311,7 @@ def build():
     vertical(s, "Metal2", x, head.bottom, VEE_BUS)
     head = bleed["bottom"]
     x_end, y_end = middle(head)
-    horizontal(s, "Metal2", VEE_X - 0.15, x_end + 0.15, VEE_BUS)
+    horizontal(s, "Metal2", VEE_X - HALF, x_end + HALF, VEE_BUS)
     s.cut("Via1", x_end, y_end)
     head = sense_emitter["bottom"]
     x, y = middle(head)
@@ -320,7 +323,7 @@ def build():
     y = middle(head)[1]
     s.box("Metal1", VEE_X, head.bottom, head.left + 0.1, head.top)
     s.drop(VEE_X, y)
-    s.box("Metal2", amplifier["E"].right - 0.1, UPPER_ROW - 0.15, VEE_X + 0.15, UPPER_ROW + 0.15)
+    s.box("Metal2", amplifier["E"].right - 0.1, UPPER_ROW - HALF, VEE_X + HALF, UPPER_ROW + HALF)
     via(s, "Via2", VEE_X, UPPER_ROW)
 
     # MIM plates against the rails, the sides and each other

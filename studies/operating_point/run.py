@@ -644,7 +644,7 @@ def main(argv=None):
         if not 1 <= arguments.jobs <= JOBS:
             raise StudyError(f"--jobs must be 1 to {JOBS}")
         spice.limit(arguments.jobs)
-        ports = characterise.subcircuit_ports(EXTRACTED / f"{BIAS}.spice", BIAS)
+        ports = spice.subcircuit_ports(EXTRACTED / f"{BIAS}.spice", BIAS)
         before = netlists()
 
         # Write every deck from every start before any run
@@ -706,7 +706,7 @@ def main(argv=None):
             print(f"error: {', '.join(changed)} in build/extracted changed while the study ran", file=sys.stderr)
         if errors or changed:
             return 1
-    except (StudyError, characterise.CharacteriseError, spice.SimulationError, library.LibraryError) as error:
+    except (StudyError, characterise.CharacteriseError, spice.NetlistError, spice.SimulationError, library.LibraryError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -108,9 +108,38 @@ The Makefile, the bench generators, the datasheet tool and the tests all take th
 
 A family with several members is one generator that takes the member as a parameter, as `cells/cml_fill/cml_fill.py` takes the width. `LOGIC` gives a cell's kind from `cml_slices/logic.py` (Buffer, Latch, FlipFlop or Bias) with its pair names; the characteriser and the Verilog generator read it. A datasheet names the specification rows it shows in a comment line `.. figures: ROW ROW ...` just before its figure block. After you add the files, run `make update-views` to write the LEF, Liberty and Verilog, and `make benches` to put the fixture into the vce, swing and delay benches, and commit them.
 
+## Modules
+
+The package `cml_slices` holds the library's own code. Each module does one thing:
+
+| Module | What it does |
+|---|---|
+| `balance` | the pair-balance check of the extracted slices |
+| `characterise` | the Liberty tables, by ngspice runs on the extracted slices |
+| `conditions` | the bench conditions that the characteriser and the datasheet tables share: netlist folder, bias slice and typical load |
+| `datasheet` | the datasheets' port tables and figure tables |
+| `devices` | the kit's npn13G2, cap_cmim, rppd and ptap1 from its PCells |
+| `drawing` | shapes, vias and pins of a slice in klayout.db |
+| `generate` | the command line that every cell generator shares |
+| `latch` | the series-gated latch that cml_latch_1 and cml_dff_1 draw |
+| `lef` | the block LEF of a slice |
+| `levels` | the level check of a block netlist |
+| `liberty_file` | the Liberty writer |
+| `library` | the cell list of `signoff/cml.toml` and the make rules of each cell |
+| `logic` | the kinds of cell logic: Buffer, Latch, FlipFlop and Bias |
+| `pairs` | the routed block's pair report |
+| `pattern` | the 2^7-1 pattern as bits and as a PWL source |
+| `rules` | the process rules that the generators draw with |
+| `sheet` | the datasheet tables of the logic cells |
+| `site` | the site LEF |
+| `spice` | ngspice runs with the kit's models, and the netlist reader |
+| `template` | the slice template: rails, VB and the track pairs |
+| `verilog` | the Verilog models from the typ Liberty |
+| `waves` | raw files, crossings and charges of ngspice runs |
+
 ## Datasheet tables
 
-Each logic cell's datasheet has a table of its own figures at typ and slow, between `.. begin table` and `.. end table`. `python -m cml_slices.sheet`, which `make datasheets` runs, measures it on the extracted slice and stamps it with the commit and the signoff version that extracted the netlists. It refuses a tree whose tracked files, other than datasheets, differ from HEAD. `make check` runs `python -m remeasure CELL ...` on every logic cell. That is a separate tool with its own benches, its own reader of ngspice's binary raw files and no measurement code of the kit's, and it fails where an entry differs from its table.
+Each logic cell's datasheet has a table of its own figures at typ and slow, between `.. begin table` and `.. end table`. `python -m cml_slices.sheet`, which `make datasheets` runs, measures it on the extracted slice and stamps it with the commit and the signoff version that extracted the netlists. It refuses a tree whose tracked files, other than datasheets, differ from HEAD, and it stops with one line and writes no table when a netlist is missing, empty, truncated or not a SPICE netlist of the cell. `make check` runs `python -m remeasure CELL ...` on every logic cell. That is a separate tool with its own benches, its own reader of ngspice's binary raw files and no measurement code of the kit's, and it fails where an entry differs from its table.
 
 | Condition | Value |
 |---|---|
@@ -125,10 +154,10 @@ Each logic cell's datasheet has a table of its own figures at typ and slow, betw
 | tail_current | the current that the cell draws from its own supply at the operating point |
 | delays | from the input crossing to the output crossing, on the last rising and the last falling output of the same run; a flip-flop's or latch's clock to Q runs from the rising clock, with D changing at each falling clock, or for the latch halfway through its opaque phase; the latch's D to Q holds CK high |
 | mismatch | the rising less the falling delay |
-| toggle | the highest clock, a sine of 300 mV peak to peak a rail, at which a divide-by-2 made of the cell still divides over 64 cycles after 8 of settling, with every half period's swing at least 250 mV on each rail; for the buffer, the highest at which its output still swings 250 mV in each of the 64 cycles. Bisection from 8 to 136 GHz in 8 steps finds it to 0.5 GHz; a latch's divider is two latches in an inverting ring |
-| jitter | the 2^7-1 pattern of x^7 + x^6 + 1 from the seed of all ones at 25 Gb/s: 16 bits of settling, two periods judged. The peak-to-peak spread of the output crossings about the input's bit grid, or about the clock's rising crossings for a latch (a quarter of a bit after each data change) and a flip-flop (half a bit after) |
+| toggle | the highest clock, a sine of 300 mV peak to peak a rail, at which a divide-by-2 made of the cell still divides over 64 cycles after 8 of settling, with every half period's swing at least 250 mV on each rail; for the buffer, the highest at which its output still swings 250 mV in each of the 64 cycles. Bisection from 8 to 136 GHz in 8 steps finds it to 0.5 GHz; a latch's divider is two latches in an inverting ring, each output pair loaded by one more latch, which is clocked like the latch that drives the pair |
+| jitter | the 2^7-1 pattern of x^7 + x^6 + 1 from the seed of all ones at 25 Gb/s: 32 bits of settling, two periods judged. The peak-to-peak spread of the output crossings about the input's bit grid, or about the clock's rising crossings for a latch (a quarter of a bit after each data change) and a flip-flop (half a bit after) |
 
-`python -m remeasure` compares each delay within 5 % or 2 ps, whichever is larger, the mismatch and the jitter within 5 % or 0.2 ps and with the same sign, and the swing and tail current within 5 %. It does not bisect the toggle rate: the entry agrees when the cell passes at 0.95 times it and fails at 1.05 times it.
+`python -m remeasure` compares each delay within 5 % or 2 ps, whichever is larger, the mismatch and the jitter within 5 % or 0.2 ps and with the same sign, and the swing and tail current within 5 %. It also fails a table whose rise less fall differs from its own mismatch entry by more than that tolerance, or has the other sign. It does not bisect the toggle rate: the entry agrees when the cell passes at 0.95 times it and fails at 1.05 times it.
 
 The `datasheet_half_delay` fault of `signoff/cml.toml` halves the typ clock-to-Q entries of cml_dff_1's table, and `python -m remeasure cml_dff_1 --corner typ` must say that they differ from the datasheet. After `make datasheets` changes that table, run `python tests/faults/datasheet_half_delay.py` to write the patch again; the tests fail while the committed patch is stale.
 

@@ -65,7 +65,7 @@ These come from `make block` on the commit that widens cml_bias to ten sites (54
 
 ## Pair lengths
 
-The router does not match lengths. `block/pair_lengths.txt` gives each routed pair's P and N wire length, via count and OpenRCX capacitance; `make update-views` copies it from `build/block/`. The largest length difference is 7.68 um on S0 and S0_N, 7.3 % of the longer rail.
+The router does not match lengths. `block/pair_lengths.txt` gives each routed pair's P and N wire length, via count and OpenRCX capacitance; `make update-views` copies it from `build/block/`. The report names the largest length difference both in um and in percent of the longer rail. On this block both are S0 and S0_N: 7.68 um, 7.3 %.
 
 That difference costs about 0.22 ps. S0's P rail carries 14.732 fF over 105.60 um of wire, 0.1395 fF/um, so 7.68 um adds 1.07 fF to it. A cml_buf_1 output drives it through its 301.3 ohm rppd load (w = 1 um, l = 0.9 um, at typ), and the extra delay to the 50 % point is 0.69 x 301.3 ohm x 1.07 fF = 0.22 ps.
 
