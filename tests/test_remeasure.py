@@ -565,18 +565,6 @@ def test_rise_less_fall_must_agree_with_the_mismatch_entry(rise, fall, mismatch,
     assert judge.consistent(rise, fall, mismatch) is expected
 
 
-def test_a_table_with_rise_and_fall_swapped_differs_from_itself(tmp_path, capsys, monkeypatch):
-    run_all, measure = fake_runs(BUFFER, TOGGLED)
-    monkeypatch.setattr(runner, "run_all", run_all)
-    monkeypatch.setattr(main, "measure", measure)
-    code = main.main(["cml_buf_1", "--sheet", str(CASES / "cml_buf_1_swapped.rst"), "--runs", str(tmp_path)])
-    lines = capsys.readouterr().out.strip().splitlines()
-    print("\n".join(lines))
-    assert code == 1
-    assert "cml_buf_1 typ a_y: table rise less fall -0.2 ps, its mismatch 0.18 ps, differs from its own mismatch entry" in lines
-    assert lines[-1] == "remeasure: 1 entry differs from the datasheet"
-
-
 def test_a_mismatch_without_its_delays_fails(capsys):
     with pytest.raises(sheet.SheetError, match="a_y_mismatch has no a_y_rise and a_y_fall beside it"):
         main.check_arcs("cml_buf_1", "typ", Stand("a_y_mismatch", "ps", 0.1))
@@ -819,27 +807,35 @@ BUFFER = {"swing": 290.4, "tail_current": 0.9849, "jitter": 0.2831, "a_y_rise": 
 TOGGLED = {"toggle_below": (True, "passes"), "toggle_above": (False, "fails")}
 
 
-def test_the_tool_exits_0_when_every_entry_agrees(tmp_path, capsys, monkeypatch):
-    run_all, measure = fake_runs(BUFFER, TOGGLED)
+def run_on_buffer(tmp_path, capsys, monkeypatch, figures, table="cml_buf_1_hand.rst"):
+    """Run the tool on a buffer table with faked runs; return its exit code and printed lines."""
+    run_all, measure = fake_runs(figures, TOGGLED)
     monkeypatch.setattr(runner, "run_all", run_all)
     monkeypatch.setattr(main, "measure", measure)
-    code = main.main(["cml_buf_1", "--sheet", str(CASES / "cml_buf_1_hand.rst"), "--runs", str(tmp_path)])
+    code = main.main(["cml_buf_1", "--sheet", str(CASES / table), "--runs", str(tmp_path)])
     lines = capsys.readouterr().out.strip().splitlines()
     print("\n".join(lines))
+    return code, lines
+
+
+def test_the_tool_exits_0_when_every_entry_agrees(tmp_path, capsys, monkeypatch):
+    code, lines = run_on_buffer(tmp_path, capsys, monkeypatch, BUFFER)
     assert code == 0
     assert lines[-1] == "remeasure: 7 entries compared, 4 runs, 2.0 CPU minutes"
 
 
 def test_the_tool_exits_1_and_counts_the_entries_that_differ(tmp_path, capsys, monkeypatch):
-    run_all, measure = fake_runs(dict(BUFFER, a_y_rise=9.2, jitter=0.6), TOGGLED)
-    monkeypatch.setattr(runner, "run_all", run_all)
-    monkeypatch.setattr(main, "measure", measure)
-    code = main.main(["cml_buf_1", "--sheet", str(CASES / "cml_buf_1_hand.rst"), "--runs", str(tmp_path)])
-    lines = capsys.readouterr().out.strip().splitlines()
-    print("\n".join(lines))
+    code, lines = run_on_buffer(tmp_path, capsys, monkeypatch, dict(BUFFER, a_y_rise=9.2, jitter=0.6))
     assert code == 1
     assert lines[-1] == "remeasure: 2 entries differ from the datasheet"
     assert sum("differs from the datasheet" in line for line in lines) == 2
+
+
+def test_a_table_with_rise_and_fall_swapped_differs_from_itself(tmp_path, capsys, monkeypatch):
+    code, lines = run_on_buffer(tmp_path, capsys, monkeypatch, BUFFER, "cml_buf_1_swapped.rst")
+    assert code == 1
+    assert "cml_buf_1 typ a_y: table rise less fall -0.2 ps, its mismatch 0.18 ps, differs from its own mismatch entry" in lines
+    assert lines[-1] == "remeasure: 1 entry differs from the datasheet"
 
 
 def test_the_tool_exits_2_on_a_failed_run(tmp_path, capsys, monkeypatch):
