@@ -46,7 +46,9 @@ An entry agrees when the measured figure lies within 5 % of the table's value, w
 | mismatch, jitter | 0.2 ps, where that is more than the 5 %, and only with the table's sign (both above zero, both below, or both zero) |
 | toggle | no tolerance band: the cell must pass at 0.95 times the table's value and fail at 1.05 times |
 
-The tool does not search for the toggle rate; a toggle line says which of its two runs disagreed.
+The tool does not search for the toggle rate; a toggle line says which of its two runs disagreed. A latch's toggle runs are a ring of two latches, each output pair loaded by one more latch that is clocked like the latch that drives the pair.
+
+Before it compares, the tool checks each table against itself: an arc's rise less fall must agree with its mismatch entry within the mismatch allowance and must not have the other sign. A table that fails prints "differs from its own mismatch entry" and counts as an entry that differs.
 
 ## Adding a cell
 
