@@ -5,7 +5,9 @@ import math
 import numpy as np
 import pytest
 
-from cml_slices import pattern, sheet, spice
+from cml_slices import library, pattern, sheet, spice
+from remeasure import benches as remeasure_benches
+from remeasure import kit as remeasure_kit
 from cml_slices.waves import MeasureError, read_raw
 from conftest import ROOT, load_script
 
@@ -304,8 +306,6 @@ def clock_phases(instances):
 
 def sheet_ring():
     """Return the latch instances of the sheet's toggle deck, by name."""
-    from cml_slices import library
-
     cell = next(cell for cell in library.read() if cell.name == "cml_latch_1")
     bench = sheet.Bench(cell, library.logic(cell), spice.corners()["typ"], ROOT / "build" / "unused", LATCH_PORTS)
     body, _ = sheet.toggle_body(bench, 30e9)
@@ -320,9 +320,7 @@ def sheet_ring():
 
 def remeasure_ring():
     """Return the latch instances of the re-measurement's toggle deck, by name."""
-    from remeasure import benches, kit
-
-    deck = benches.toggle("cml_latch_1", "latch", kit.corners()["typ"], ROOT / "build" / "extracted", 30e9, "toggle_below").deck
+    deck = remeasure_benches.toggle("cml_latch_1", "latch", remeasure_kit.corners()["typ"], ROOT / "build" / "extracted", 30e9, "toggle_below").deck
     found = {}
     for line in deck.splitlines():
         words = line.split()
