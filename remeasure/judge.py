@@ -22,6 +22,11 @@ def sign(value):
     return (value > 0) - (value < 0)
 
 
+def signed_tolerance(value):
+    """Return the tolerance of a mismatch or jitter of this value."""
+    return max(FRACTION * abs(value), SIGNED_FLOOR)
+
+
 def agrees(entry, unit, table, measured):
     """Return whether a measured figure agrees with the table's value."""
     difference = abs(measured - table)
@@ -29,7 +34,7 @@ def agrees(entry, unit, table, measured):
     if kind == "delay":
         return difference <= max(FRACTION * abs(table), DELAY_FLOOR)
     if kind == "signed":
-        return difference <= max(FRACTION * abs(table), SIGNED_FLOOR) and sign(measured) == sign(table)
+        return difference <= signed_tolerance(table) and sign(measured) == sign(table)
     return difference <= FRACTION * abs(table)
 
 
@@ -40,5 +45,5 @@ def consistent(rise, fall, mismatch):
     so only a difference of the opposite sign fails on sign.
     """
     difference = rise - fall
-    within = abs(difference - mismatch) <= max(FRACTION * abs(mismatch), SIGNED_FLOOR)
+    within = abs(difference - mismatch) <= signed_tolerance(mismatch)
     return within and difference * mismatch >= 0
