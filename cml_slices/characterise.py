@@ -40,6 +40,12 @@ RACE_SETTLE = 200e-12
 RACE_STEP = 1e-12
 RACE_COPIES = 4
 
+# Race histories: a state set at rest, or one that an edge of a full clock cycle before the
+# race's clock edge switched into. The cycle is the shortest whose edges stay clear of the
+# bracket, and each entry keeps the worse history.
+HISTORIES = ("rest", "cycle")
+CYCLE = 400e-12
+
 # Least move of a switching output
 LEAST_SWING = 0.1
 
@@ -499,7 +505,7 @@ def leakage(setup):
 # Setup and hold
 @dataclass
 class Race:
-    """Two edges whose order matters: the first, then the second after a gap."""
+    """Two edges whose order matters: the first, then the second after a gap, from a history."""
 
     kind: str
     level: int
@@ -512,64 +518,95 @@ class Race:
     expected: int
     standing: bool
     timed_from: str
+    history: str
 
 
 def races(logic):
-    """Return the setup and hold races of a sequential cell at every point of its 2 by 2 tables."""
+    """Return the setup and hold races of a sequential cell at every point of its 2 by 2 tables, in each history."""
     data, clk, out = logic.data, logic.clock, logic.output
     ends = (SLEWS[0], SLEWS[-1])
     found = []
-    for related_slew in ends:
-        for constrained_slew in ends:
-            for level in (1, 0):
-                if logic.kind == "latch":
-                    # Close the latch as CK falls
-                    start = {data: 1 - level, clk: 1}
-                    found.append(Race("setup", level, related_slew, constrained_slew, data, clk, start, {}, level, False, "first"))
-                    found.append(Race("hold", level, related_slew, constrained_slew, clk, data, start, {}, 1 - level, True, "first"))
-                else:
-                    start = {data: 1 - level, clk: 0}
-                    found.append(Race("setup", level, related_slew, constrained_slew, data, clk, start, {out: 1 - level}, level, False, "second"))
-                    found.append(Race("hold", level, related_slew, constrained_slew, clk, data, start, {out: level}, 1 - level, False, "first"))
+    for history in HISTORIES:
+        for related_slew in ends:
+            for constrained_slew in ends:
+                for level in (1, 0):
+                    point = (level, related_slew, constrained_slew)
+                    if logic.kind == "latch":
+                        # Close the latch as CK falls
+                        start = {data: 1 - level, clk: 1}
+                        found.append(Race("setup", *point, data, clk, start, {}, level, False, "first", history))
+                        found.append(Race("hold", *point, clk, data, start, {}, 1 - level, True, "first", history))
+                    else:
+                        start = {data: 1 - level, clk: 0}
+                        found.append(Race("setup", *point, data, clk, start, {out: 1 - level}, level, False, "second", history))
+                        found.append(Race("hold", *point, clk, data, start, {out: level}, 1 - level, False, "first", history))
     return found
 
 
+def cycle_edges(logic, race, closing):
+    """Return one clock cycle before a race's clock edge at `closing`, in which an edge switches the output
+    into the race's start state, with the data's level and the held state before it."""
+    clock, data = logic.clock, logic.data
+    opened = race.start[clock]
+    edges = [Edge(closing - CYCLE, clock, 1 - opened, race.related_slew),
+             Edge(closing - CYCLE / 2, clock, opened, race.related_slew)]
+    if logic.kind == "latch":
+        # Pass the new data to the output at the opening edge
+        before, held = 1 - race.start[data], {}
+    else:
+        # Store the race's start state over the opposite one at the closing edge
+        before = race.held[logic.output]
+        held = {logic.output: 1 - before}
+
+    # Move the data to its start value while the clock is closed
+    if before != race.start[data]:
+        edges.append(Edge(closing - 3 * CYCLE / 4, data, race.start[data], race.constrained_slew))
+    return edges, before, held
+
+
 def race_copy(logic, race, gap, first_time):
-    """Return a copy that runs a race with the second edge `gap` after the first."""
+    """Return a copy that runs a race with the second edge `gap` after the first; the race's own two edges come last."""
     clock_level = 0 if logic.kind == "latch" else 1
     levels = {logic.data: race.level, logic.clock: clock_level}
     slews = {logic.data: race.constrained_slew, logic.clock: race.related_slew}
     edges = [Edge(first_time, race.first, levels[race.first], slews[race.first]),
              Edge(first_time + gap, race.second, levels[race.second], slews[race.second])]
-    label = f"{race.kind} of {logic.data} {'rise' if race.level else 'fall'}, gap {gap * 1e12:.4g} ps"
-    return Copy(dict(race.start), edges, WIRE_LOAD, dict(race.held), label)
+    start, held = dict(race.start), dict(race.held)
+    if race.history == "cycle":
+        closing = next(edge for edge in edges if edge.pair == logic.clock).time
+        history, start[logic.data], held = cycle_edges(logic, race, closing)
+        edges = history + edges
+    label = f"{race.kind} of {logic.data} {'rise' if race.level else 'fall'}, gap {gap * 1e12:.4g} ps, from {race.history}"
+    return Copy(start, edges, WIRE_LOAD, held, label)
 
 
 def race_deck(logic, races, gaps):
-    """Return the copies of one race deck and its stop time, as short as its gaps allow."""
-    first_time = FIRST_EDGE + max(0.0, -min(gaps))
+    """Return the copies of one race deck and its stop time, as short as its gaps and histories allow."""
+    lead = CYCLE if any(race.history == "cycle" for race in races) else 0.0
+    first_time = FIRST_EDGE + lead + max(0.0, -min(gaps))
     copies = [race_copy(logic, race, gap, first_time) for race, gap in zip(races, gaps)]
     return copies, first_time + max(0.0, max(gaps)) + RACE_SETTLE
 
 
 @dataclass
 class Outcome:
-    """How one race ended: whether each rail ended right, the switching rails' delay, the standing rails' glitch."""
+    """How one race ended: whether each rail ended right, each switching rail's delay, each standing rail's move."""
 
     ended: bool
-    delay: float
-    glitch: float
+    delays: dict
+    moves: dict
 
     def works(self, reference):
-        """Tell whether the race works as well as a reference run with a long gap, within the allowed push-out."""
-        return self.ended and self.delay <= (1 + PUSH_OUT) * reference.delay and self.glitch <= reference.glitch + GLITCH
+        """Tell whether the race works as well as a reference run with a long gap, each rail against its own."""
+        pushed = any(self.delays.get(rail, math.inf) > (1 + PUSH_OUT) * delay for rail, delay in reference.delays.items())
+        moved = any(self.moves.get(rail, math.inf) > move + GLITCH for rail, move in reference.moves.items())
+        return self.ended and not pushed and not moved
 
 
 def race_outcome(setup, race, copy, waves):
-    """Return the outcome of one race: delays from the timed edge, glitches as shares of the swing."""
+    """Return the outcome of one race: delays from the timed edge, moves as shares of the swing."""
     time = waves["time"]
-    edges = {edge.pair: edge for edge in copy.edges}
-    first, second = edges[race.first], edges[race.second]
+    first, second = copy.edges[-2:]
     begin = min(first.time - first.ramp / 2, second.time - second.ramp / 2) - 1e-12
     at = (first if race.timed_from == "first" else second).time
 
@@ -579,19 +616,19 @@ def race_outcome(setup, race, copy, waves):
     swing = high - low
     if swing < LEAST_SWING:
         raise MeasureError(f"{setup.name}, {copy.label}: the outputs start {swing * 1e3:.0f} mV apart")
-    ended, delays, glitches = True, [0.0], [0.0]
+    ended, delays, moves = True, {}, {}
     for rail, expected in zip(setup.outputs(), (race.expected, 1 - race.expected)):
         values, start = waves[rail], starts[rail]
         end = values[-1]
         ended &= abs(end - (high if expected else low)) <= END_ERROR * swing
         if race.standing:
-            glitches.append(float(np.max(np.abs(values[time >= begin] - start))) / swing)
+            moves[rail] = float(np.max(np.abs(values[time >= begin] - start))) / swing
         elif ended:
             try:
-                delays.append(crossing(time, values, (start + end) / 2, end > start, after=begin) - at)
+                delays[rail] = crossing(time, values, (start + end) / 2, end > start, after=begin) - at
             except MeasureError:
                 ended = False
-    return Outcome(bool(ended), max(delays), max(glitches))
+    return Outcome(bool(ended), delays, moves)
 
 
 def race_waves(setup, kind, races, gaps, name):
@@ -609,9 +646,9 @@ def race_waves(setup, kind, races, gaps, name):
     return [copy for copies, _ in found for copy in copies], [wave for _, waves in found for wave in waves]
 
 
-def constraints(setup, kind):
-    """Find every setup (or hold) of a sequential cell by bisection and return (race, time) pairs."""
-    found = [race for race in races(setup.logic) if race.kind == kind]
+def constraints(setup, kind, found=None):
+    """Find every setup (or hold) of a sequential cell, or the races given, by bisection; return (race, time) pairs."""
+    found = found or [race for race in races(setup.logic) if race.kind == kind]
     references = []
 
     # Bracket and reference
@@ -658,6 +695,16 @@ def bisect(trial, low, high, steps=BISECTIONS, resolution=RESOLUTION):
     return high
 
 
+def worse_history(results, kind, level, related_slew, constrained_slew):
+    """Return the larger gap of one table point over every history; fail where a history is missing."""
+    gaps = {race.history: gap for race, gap in results if race.kind == kind and race.level == level
+            and race.related_slew == related_slew and race.constrained_slew == constrained_slew}
+    if sorted(gaps) != sorted(HISTORIES):
+        raise CharacteriseError(f"{kind} of level {level} at {related_slew * 1e12:g} by {constrained_slew * 1e12:g} ps "
+                                f"has races from {', '.join(sorted(gaps)) or 'no history'}; it needs {', '.join(HISTORIES)}")
+    return max(gaps.values())
+
+
 def constraint_arcs(setup, results):
     """Return the setup and hold arcs of the data rails against both clock rails."""
     logic, arcs = setup.logic, []
@@ -674,8 +721,7 @@ def constraint_arcs(setup, results):
                     values = np.zeros((2, 2))
                     for i, related_slew in enumerate(ends):
                         for j, constrained_slew in enumerate(ends):
-                            values[i, j] = next(gap for race, gap in results if race.kind == kind and race.level == level
-                                                and race.related_slew == related_slew and race.constrained_slew == constrained_slew)
+                            values[i, j] = worse_history(results, kind, level, related_slew, constrained_slew)
                     arc.tables[name] = values
                 arcs.append(arc)
     return arcs

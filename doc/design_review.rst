@@ -134,7 +134,7 @@ The failing cases below are the review's own figures. They came from measurement
      - cml_dff_1's setup for D rising with 40 ps clock and data slews, found by a 0.5 ps sweep of the gap at the table's least load, was 12.5 ps at typ against 7.57 ps in the Liberty, and 18.5 ps at slow against 11.43 ps. Sign-off simulates a constraint table again only at its 5 by 5 ps point.
      - not rated
      - Setup and hold are found at the least load of the cell's delay table, and the project's re-measurement simulates every point of every constraint table again.
-     - Open until the issue "Liberty on settled edges, with every constraint point measured again". Today the characteriser races each constraint with 10 fF on each output rail, and ``tests/test_setup_sweep.py`` compares one setup of cml_latch_1, at 5 ps slews, with a sweep of the gap.
+     - Open until the issue "Liberty on settled edges, with every constraint point measured again". Races judge each output rail against its own reference, from rest and after a 400 ps clock cycle; ``tests/test_setup_sweep.py`` sweeps three typ entries.
    * - 22
      - cml_dff_1's CK to Q_N fall was 9.525 ps on the first edge after rest, as tabled, and 8.728 ps one cycle later; the Liberty mixed first-edge rise arcs with later-edge fall arcs.
      - not rated

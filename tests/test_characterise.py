@@ -2,6 +2,7 @@
 
 import json
 import math
+from dataclasses import replace
 
 import numpy as np
 import pytest
@@ -70,19 +71,111 @@ def test_table_with_a_point_missing_fails():
         characterise.table([event(1e-12)], (5e-12, 15e-12), (1e-15,), lambda found: [1.0])
 
 
-# Races
-REFERENCE = Outcome(True, 10e-12, 0.05)
+# Races: each rail against its own reference
+REFERENCE = Outcome(True, {"Q": 10e-12, "Q_N": 12e-12}, {})
+STANDING = Outcome(True, {}, {"Q": 0.05, "Q_N": 0.0})
+INSIDE, PAST = (1 + characterise.PUSH_OUT) * 0.999, (1 + characterise.PUSH_OUT) * 1.001
 
 
-@pytest.mark.parametrize("outcome, works", [
-    (Outcome(True, 10e-12 * (1 + characterise.PUSH_OUT) * 0.999, 0.0), True),
-    (Outcome(True, 10e-12 * (1 + characterise.PUSH_OUT) * 1.001, 0.0), False),
-    (Outcome(True, 0.0, 0.05 + characterise.GLITCH * 0.99), True),
-    (Outcome(True, 0.0, 0.05 + characterise.GLITCH * 1.01), False),
-    (Outcome(False, 0.0, 0.0), False),
+@pytest.mark.parametrize("delays, works", [
+    ({"Q": 10e-12 * INSIDE, "Q_N": 12e-12 * INSIDE}, True),
+    ({"Q": 10e-12 * PAST, "Q_N": 12e-12}, False),
+    ({"Q": 10e-12, "Q_N": 12e-12 * PAST}, False),
+    # The earlier rail pushed out by 21 %, while the later one stays within 10 % of the later reference
+    ({"Q": 12.1e-12, "Q_N": 12.9e-12}, False),
+    ({"Q": 12.9e-12, "Q_N": 12.1e-12}, False),
+    ({"Q": 10e-12}, False),
 ])
-def test_race_works_within_push_out_and_glitch(outcome, works):
-    assert outcome.works(REFERENCE) is works
+def test_each_switching_rail_is_held_to_its_own_reference(delays, works):
+    assert Outcome(True, delays, {}).works(REFERENCE) is works
+
+
+@pytest.mark.parametrize("moves, works", [
+    ({"Q": 0.05 + characterise.GLITCH * 0.99, "Q_N": characterise.GLITCH * 0.99}, True),
+    ({"Q": 0.05 + characterise.GLITCH * 1.01, "Q_N": 0.0}, False),
+    ({"Q": 0.0, "Q_N": characterise.GLITCH * 1.01}, False),
+    # A move within the other rail's allowance, on the rail that had none
+    ({"Q": 0.0, "Q_N": 0.12}, False),
+    ({"Q": 0.0}, False),
+])
+def test_each_standing_rail_is_held_to_its_own_reference_move(moves, works):
+    assert Outcome(True, {}, moves).works(STANDING) is works
+
+
+def test_a_race_that_ends_wrong_never_works():
+    assert not Outcome(False, dict(REFERENCE.delays), {}).works(REFERENCE)
+
+
+@pytest.mark.parametrize("gaps", [(3e-12, 5e-12), (5e-12, 3e-12)])
+def test_each_entry_keeps_the_worse_history_in_both_orders(gaps):
+    race = next(race for race in characterise.races(FlipFlop()) if race.kind == "setup")
+    results = [(replace(race, history=history), gap) for history, gap in zip(characterise.HISTORIES, gaps)]
+    assert characterise.worse_history(results, "setup", race.level, race.related_slew, race.constrained_slew) == 5e-12
+
+
+def test_an_entry_with_a_history_missing_fails():
+    race = next(race for race in characterise.races(FlipFlop()) if race.kind == "setup" and race.history == "rest")
+    with pytest.raises(CharacteriseError, match="has races from rest; it needs rest, cycle"):
+        characterise.worse_history([(race, 1e-12)], "setup", race.level, race.related_slew, race.constrained_slew)
+
+
+def test_every_race_runs_in_both_histories():
+    for logic in (Latch(), FlipFlop()):
+        found = characterise.races(logic)
+        keys = {history: sorted((race.kind, race.level, race.related_slew, race.constrained_slew) for race in found if race.history == history)
+                for history in characterise.HISTORIES}
+        print(logic.kind, {history: len(key) for history, key in keys.items()})
+        assert keys["rest"] == keys["cycle"] and len(keys["rest"]) == 16
+
+
+def levels_of(copy, pair):
+    """Return a pair's level at the start and after each of its edges, in time order."""
+    values = [copy.start[pair]]
+    for edge in sorted((edge for edge in copy.edges if edge.pair == pair), key=lambda edge: edge.time):
+        values.append(edge.level)
+    return values
+
+
+@pytest.mark.parametrize("logic", [Latch(), FlipFlop()], ids=["latch", "flip-flop"])
+def test_the_cycle_switches_the_output_into_each_race_start_state(logic):
+    # In the cycle history the clock closes a full cycle before the race's clock edge and opens
+    # half a cycle before it; an edge of that cycle moves the output into the race's start state.
+    for race in (race for race in characterise.races(logic) if race.history == "cycle"):
+        copy = characterise.race_copy(logic, race, 20e-12, characterise.FIRST_EDGE + characterise.CYCLE)
+        first, second = copy.edges[-2:]
+        closing = first if first.pair == logic.clock else second
+        clock = sorted(edge.time for edge in copy.edges if edge.pair == logic.clock)
+        assert clock == pytest.approx([closing.time - characterise.CYCLE, closing.time - characterise.CYCLE / 2, closing.time])
+        assert levels_of(copy, logic.clock) == [race.start[logic.clock], 1 - race.start[logic.clock], race.start[logic.clock], 1 - race.start[logic.clock]]
+        data = levels_of(copy, logic.data)
+        if logic.kind == "latch":
+            # The output follows the data until the cycle closes, and takes the start value as it opens.
+            assert data[0] == 1 - race.start[logic.data] and data[1] == race.start[logic.data]
+        else:
+            # The closing edge stores the start state over the opposite one held at rest.
+            assert copy.held == {logic.output: 1 - race.held[logic.output]}
+            assert data[0] == race.held[logic.output]
+        history_edges = copy.edges[:-2]
+        assert all(edge.time + edge.ramp / 2 < min(first.time, second.time) - max(first.ramp, second.ramp) / 2 for edge in history_edges)
+
+
+def test_the_rest_history_adds_no_edge():
+    for logic in (Latch(), FlipFlop()):
+        for race in (race for race in characterise.races(logic) if race.history == "rest"):
+            copy = characterise.race_copy(logic, race, 20e-12, characterise.FIRST_EDGE)
+            assert len(copy.edges) == 2 and copy.start == race.start and copy.held == race.held
+
+
+def test_a_cycle_deck_starts_its_first_ramp_after_the_first_edge_time():
+    for logic in (Latch(), FlipFlop()):
+        found = [race for race in characterise.races(logic) if race.history == "cycle"][:characterise.RACE_COPIES]
+        gaps = [characterise.BRACKET, -characterise.BRACKET, 0.0, 5e-12][:len(found)]
+        copies, stop = characterise.race_deck(logic, found, gaps)
+        earliest = min(edge.time - edge.ramp / 2 for copy in copies for edge in copy.edges)
+        latest = max(edge.time + edge.ramp / 2 for copy in copies for edge in copy.edges)
+        print(logic.kind, f"first ramp at {earliest * 1e12:.1f} ps, last ends at {latest * 1e12:.1f} ps, stop {stop * 1e12:.1f} ps")
+        assert earliest >= characterise.FIRST_EDGE - characterise.SLEWS[-1] / characterise.SLEW_SHARE / 2 - 1e-15
+        assert latest < stop
 
 
 def test_latch_closes_on_the_falling_clock_and_flip_flop_on_the_rising():
@@ -161,17 +254,17 @@ def race_fixture(name):
     records = json.loads((RACES / f"races_{name}_typ.json").read_text())["races"]
     results = []
     for race in characterise.races(logic):
-        record = next(record for record in records if (record["kind"], record["level"], record["related_slew"], record["constrained_slew"])
-                      == (race.kind, race.level, race.related_slew, race.constrained_slew))
+        record = next(record for record in records if (record["kind"], record["level"], record["related_slew"], record["constrained_slew"], record["history"])
+                      == (race.kind, race.level, race.related_slew, race.constrained_slew, race.history))
         results.append((race, record["gap"]))
     return setup, results
 
 
 def rail_rises(setup, race, gap, rail):
-    """Tell from a race's PWL source whether an input rail rises."""
-    copy = characterise.race_copy(setup.logic, race, gap, characterise.FIRST_EDGE)
+    """Tell from a race's PWL source whether an input rail rises in the race's own edge, its last."""
+    copy = characterise.race_copy(setup.logic, race, gap, characterise.FIRST_EDGE + characterise.CYCLE + characterise.BRACKET)
     points = characterise.source(setup, rail, 0, copy.start, copy.edges).split("pwl(")[1].rstrip(")").split()
-    return float(points[-1]) > float(points[1])
+    return float(points[-1]) > float(points[-3])
 
 
 def test_latch_setup_tables_take_each_data_edge_at_40_ps():
@@ -179,8 +272,8 @@ def test_latch_setup_tables_take_each_data_edge_at_40_ps():
     arc = next(arc for arc in characterise.constraint_arcs(setup, results) if (arc.pin, arc.related, arc.timing_type) == ("D", "CK", "setup_falling"))
     rise, fall = arc.tables["rise_constraint"][1][1], arc.tables["fall_constraint"][1][1]
     print(f"cml_latch_1 typ, D to CK setup at 40 by 40 ps: rise {rise * 1e12:.3f} ps, fall {fall * 1e12:.3f} ps")
-    assert rise == pytest.approx(14.844e-12, abs=1e-15)
-    assert fall == pytest.approx(16.113e-12, abs=1e-15)
+    assert rise == pytest.approx(30.176e-12, abs=1e-15)
+    assert fall == pytest.approx(30.029e-12, abs=1e-15)
 
 
 @pytest.mark.parametrize("name", ["cml_latch_1", "cml_dff_1"])
@@ -193,11 +286,12 @@ def test_each_constraint_table_comes_from_races_that_move_its_pin_its_way(name):
         for table, rising in (("rise_constraint", True), ("fall_constraint", False)):
             for i, related_slew in enumerate(ends):
                 for j, constrained_slew in enumerate(ends):
-                    pair = [(race, gap) for race, gap in results if race.kind == kind
-                            and race.related_slew == related_slew and race.constrained_slew == constrained_slew]
-                    right = [gap for race, gap in pair if rail_rises(setup, race, gap, arc.pin) == rising]
-                    assert len(pair) == 2 and len(right) == 1
-                    assert arc.tables[table][i][j] == right[0]
-                    told += pair[0][1] != pair[1][1]
-    print(f"{name}: {told} table points whose two data edges have different gaps")
+                    point = [(race, gap) for race, gap in results if race.kind == kind
+                             and race.related_slew == related_slew and race.constrained_slew == constrained_slew]
+                    right = [gap for race, gap in point if rail_rises(setup, race, gap, arc.pin) == rising]
+                    wrong = [gap for race, gap in point if rail_rises(setup, race, gap, arc.pin) != rising]
+                    assert len(point) == 4 and len(right) == 2
+                    assert arc.tables[table][i][j] == max(right)
+                    told += max(right) != max(wrong)
+    print(f"{name}: {told} table entries whose two data edges have different gaps")
     assert told > 0

@@ -25,9 +25,9 @@ module cml_dff_1 (D, D_N, CK, CK_N, Q, Q_N, VB);
     (CK_N => Q) = (13.288, 13.514);
     (CK => Q_N) = (13.072, 14.261);
     (CK_N => Q_N) = (13.072, 14.261);
-    $setuphold(posedge CK, D, 14.697, 3.662);
-    $setuphold(negedge CK_N, D, 14.697, 3.662);
-    $setuphold(posedge CK, D_N, 14.697, 3.662);
-    $setuphold(negedge CK_N, D_N, 14.697, 3.662);
+    $setuphold(posedge CK, D, 16.260, 5.518);
+    $setuphold(negedge CK_N, D, 16.260, 5.518);
+    $setuphold(posedge CK, D_N, 16.260, 5.518);
+    $setuphold(negedge CK_N, D_N, 16.260, 5.518);
   endspecify
 endmodule

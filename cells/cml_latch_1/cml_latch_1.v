@@ -30,9 +30,9 @@ module cml_latch_1 (D, D_N, CK, CK_N, Q, Q_N, VB);
     (D_N => Q_N) = (11.519, 10.811);
     (CK => Q_N) = (12.757, 14.240);
     (CK_N => Q_N) = (12.757, 14.240);
-    $setuphold(negedge CK, D, 16.113, 5.322);
-    $setuphold(posedge CK_N, D, 16.113, 5.322);
-    $setuphold(negedge CK, D_N, 16.113, 5.322);
-    $setuphold(posedge CK_N, D_N, 16.113, 5.322);
+    $setuphold(negedge CK, D, 31.982, 9.229);
+    $setuphold(posedge CK_N, D, 31.982, 9.229);
+    $setuphold(negedge CK, D_N, 31.982, 9.229);
+    $setuphold(posedge CK_N, D_N, 31.982, 9.229);
   endspecify
 endmodule

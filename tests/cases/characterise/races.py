@@ -20,7 +20,7 @@ def record(cell):
         print(f"races: {cell.name} {kind} at {CORNER}", flush=True)
         for race, gap in characterise.constraints(setup, kind):
             found.append({"kind": race.kind, "level": race.level, "related_slew": race.related_slew,
-                          "constrained_slew": race.constrained_slew, "gap": gap})
+                          "constrained_slew": race.constrained_slew, "history": race.history, "gap": gap})
     return found
 
 

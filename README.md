@@ -180,7 +180,7 @@ The fast corner has the most tail current, swing and forward Vbc, and the shorte
 | units | ps, fF, fJ, uW; thresholds at 50 % of each pin's own swing, slews between its 20 % and 80 % points |
 | input drive | a straight ramp between the `levels` of `signoff/cml.toml`: L1 inputs from VCC - 0.3 V to VCC, L2 inputs from VCC - 1.15 V to VCC - 0.85 V |
 | delay and slew tables | on each output rail alone, at its own thresholds; 3 input slews (5, 15 and 40 ps) by 3 loads a rail (a quarter of, once and three times the typical load of two inputs of the cell's own size and 10 fF). One deck holds the nine points of an arc as nine copies of the cell, each with its own cml_bias |
-| setup and hold | 2 by 2 tables over clock and data slews of 5 and 40 ps, by bisection of the gap between the data and clock edges from +-100 ps in 12 steps (0.05 ps), all points and both data edges at once in decks of four copies. A gap works when both rails end right, a switching rail's delay is at most 10 % over its delay with a 100 ps gap, and a standing rail moves by no more than 10 % of the swing beyond what it moves with that gap |
+| setup and hold | 2 by 2 tables over clock and data slews of 5 and 40 ps, by bisection of the gap between the data and clock edges from +-100 ps in 12 steps (0.05 ps), all points and both data edges at once in decks of four copies, with 10 fF on each output rail. Each race runs in two histories: from a state set at rest, and after one full clock cycle of 400 ps whose edge switched the output into the race's start state. A gap works when both rails end right, each switching rail's delay is at most 10 % over its own delay with a 100 ps gap in the same history, and each standing rail moves by no more than 10 % of the swing beyond what it moves with that gap. The entry keeps the larger gap of the two histories |
 | pin capacitance | the charge that an input rail's source gives over one edge, over the rail's swing, at the 40 ps slew and the lightest load |
 | energy | an output rail's rise_power and fall_power from each input: the supply energy of the edge beyond the standing current, less half of C VCC^2 for each switching rail's load, shared by the switching rails. A clock or data rail of a latch or flip-flop also has its own energy for edges that leave the outputs standing |
 | leakage | the supply power of each input state, which for a CML cell is its tail current times VCC. The bias slice of each copy has a supply of its own, so that the figure is the cell's alone; cml_bias has a Liberty cell that gives its own supply power |
