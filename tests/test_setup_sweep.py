@@ -3,11 +3,10 @@
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
-import numpy as np
 import pytest
 
 from cml_slices import characterise, library, liberty_file, spice, verilog
-from remeasure import raw
+from remeasure import raw, waves
 
 from conftest import ROOT
 
@@ -128,8 +127,8 @@ def sweep(point, history, gaps, folder):
     lines += [".control", "set filetype=binary", f"save {saved}", f"tran {STEP:.3e} {STOP:.3e} 0 {STEP:.3e}",
               f"write waves.raw {saved}", "quit", ".endc", ".end"]
     spice.simulate("\n".join(lines) + "\n", folder)
-    waves = raw.read(folder / "waves.raw")
-    return [(waves["time"], waves[f"v(q{k})"], waves[f"v(qn{k})"]) for k in range(len(gaps))]
+    vectors = raw.read(folder / "waves.raw")
+    return [(vectors["time"], vectors[f"v(q{k})"], vectors[f"v(qn{k})"]) for k in range(len(gaps))]
 
 
 def rail_delays(point, gap, time, q, qn):
@@ -137,21 +136,21 @@ def rail_delays(point, gap, time, q, qn):
     ramp = point.slew / 0.6
     begin = min(CLOSE - gap, CLOSE) - ramp / 2 - 1e-12
     timed = CLOSE - gap if point.cell == "cml_latch_1" else CLOSE
-    starts = {"Q": np.interp(begin, time, q), "Q_N": np.interp(begin, time, qn)}
+    starts = {"Q": waves.sample(time, q, begin), "Q_N": waves.sample(time, qn, begin)}
     high, low = max(starts.values()), min(starts.values())
+    after = time >= begin
     found = {}
     for rail, values, wanted in (("Q", q, point.rising), ("Q_N", qn, not point.rising)):
         end = values[-1]
         if abs(end - (high if wanted else low)) > END_ERROR * (high - low):
             return None
-        middle = (starts[rail] + end) / 2
-        after = (time >= begin)
-        above = values[after] > middle if end > starts[rail] else values[after] < middle
-        index = np.flatnonzero(above)
-        if not len(index):
+
+        # Take the first crossing of the rail's middle in its own sense
+        times, senses = waves.crossings(time[after], values[after] - (starts[rail] + end) / 2)
+        moved = times[senses == (1 if end > starts[rail] else -1)]
+        if not len(moved):
             return None
-        at = np.flatnonzero(after)[0] + index[0]
-        found[rail] = time[at - 1] + (middle - values[at - 1]) * (time[at] - time[at - 1]) / (values[at] - values[at - 1]) - timed
+        found[rail] = moved[0] - timed
     return found
 
 
@@ -176,9 +175,9 @@ def swept_setup(point, history, base):
     gaps = [REFERENCE_GAP, *point.gaps]
     chunks = [gaps[at:at + COPIES_A_DECK] for at in range(0, len(gaps), COPIES_A_DECK)]
     with ThreadPoolExecutor(max_workers=len(chunks)) as pool:
-        waves = [wave for found in pool.map(lambda item: sweep(point, history, item[1], base / f"{history}-{item[0]}"), enumerate(chunks))
-                 for wave in found]
-    delays = [rail_delays(point, gap, *wave) for gap, wave in zip(gaps, waves)]
+        runs = [run for found in pool.map(lambda item: sweep(point, history, item[1], base / f"{history}-{item[0]}"), enumerate(chunks))
+                for run in found]
+    delays = [rail_delays(point, gap, *run) for gap, run in zip(gaps, runs)]
     reference = delays[0]
     assert reference is not None, f"{point.name} from {history}: the reference race ends wrong"
     print(f"{point.name} from {history}: reference Q {reference['Q'] * 1e12:.2f} ps, Q_N {reference['Q_N'] * 1e12:.2f} ps")
