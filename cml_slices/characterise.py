@@ -648,7 +648,8 @@ def race_waves(setup, kind, races, gaps, name):
 
 def constraints(setup, kind, found=None):
     """Find every setup (or hold) of a sequential cell, or the races given, by bisection; return (race, time) pairs."""
-    found = found or [race for race in races(setup.logic) if race.kind == kind]
+    if found is None:
+        found = [race for race in races(setup.logic) if race.kind == kind]
     references = []
 
     # Bracket and reference
