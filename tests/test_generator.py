@@ -8,7 +8,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from cml_slices import devices
+from conftest import load_script
+from cml_slices import devices, lef
 from cml_slices.drawing import Slice
 from cml_slices.generate import main
 
@@ -138,3 +139,34 @@ def test_equal_slices_write_equal_files(tmp_path):
     Slice("same", 1).write(str(second))
     print("GDS sizes", first.stat().st_size, second.stat().st_size)
     assert first.read_bytes() == second.read_bytes()
+
+
+# Bias plates at the wide-metal spacing
+BIAS = ROOT / "cells" / "cml_bias" / "cml_bias.py"
+
+
+@pytest.mark.parametrize(
+    "name, value, side",
+    [("VEE_MIM_LEFT", 0.895, "left"), ("VCC_MIM_LEFT", 0.895, "left"), ("VEE_MIM_SIZE", (22.205, 7.87), "right")],
+)
+def test_bias_plate_past_half_the_wide_spacing_fails(monkeypatch, name, value, side):
+    bias = load_script(BIAS)
+    monkeypatch.setattr(bias, name, value)
+    print(f"drawing cml_bias with {name} = {value}, 0.005 um past the {side} limit")
+    with pytest.raises(ValueError, match="under half of M5.f"):
+        bias.build()
+
+
+def test_bias_plates_at_half_the_wide_spacing_pass():
+    bias = load_script(BIAS)
+    drawn = bias.build()
+    dbu = drawn.layout.dbu
+
+    # Keep the parts of Metal5 wider than 10 um
+    half = round(lef.WIDE_SPACING[-1][0] / 2 / dbu)
+    metal5 = db.Region(drawn.top.begin_shapes_rec(drawn.layer("Metal5"))).merged()
+    wide = metal5.sized(-half).sized(half).bbox().to_dtype(dbu)
+    left, right = wide.left, drawn.width - wide.right
+    print(f"wide Metal5 of cml_bias: {wide}, {left:.3f} um from the left side and {right:.3f} um from the right")
+    assert left == pytest.approx(0.30, abs=1e-6)
+    assert right == pytest.approx(0.30, abs=1e-6)

@@ -2,7 +2,7 @@
 
 import sys
 
-from cml_slices import rules, template
+from cml_slices import lef, rules, template
 from cml_slices.drawing import WIRE, Slice
 from cml_slices.generate import main
 from cml_slices.logic import Bias
@@ -49,14 +49,14 @@ BM_X, VEE_X, E2_X = 12.2, 13.4, 15.1
 VEE_BUS, BM_RUN, X_RUN = 7.5, 16.6, 20.92
 DA_RUN, D_RUN = 27.9, 28.0
 
-# VB MIMs of equal area. Both Metal5 plates reach 0.11 um from the left side
-# and the PCell keeps each TopMetal1 plate more than 0.82 um (half of TM1.b)
-# inside both sides, so that two bias slices may abut. The VEE-side MIM's lower
-# edge keeps MIM.e (0.6 um) from the VEE rail, and the VCC-side MIM's upper
-# edge as much from the VCC rail's TopMetal1.
-VEE_MIM_LEFT, VEE_MIM_BOTTOM = 0.71, 2.6
-VEE_MIM_SIZE = (22.4, 7.8)
-VCC_MIM_LEFT, VCC_MIM_BOTTOM = 0.71, 11.64
+# VB MIMs of equal area. Their Metal5 plates are wider than 10 um, so each
+# keeps half of M5.f (0.60 um) from both sides, and each TopMetal1 plate
+# keeps half of TM1.b, so that two bias slices abut in every flip. The
+# VEE-side MIM's lower edge keeps MIM.e (0.6 um) from the VEE rail, and the
+# VCC-side MIM's upper edge as much from the VCC rail's TopMetal1.
+VEE_MIM_LEFT, VEE_MIM_BOTTOM = 0.9, 2.6
+VEE_MIM_SIZE = (22.2, 7.87)
+VCC_MIM_LEFT, VCC_MIM_BOTTOM = 0.9, 11.64
 VCC_MIM_SIZE = (10.92, 16.0)
 
 # Top of the Metal5 sheet that joins the VB plates to the VB stacks of RL and RA
@@ -366,9 +366,10 @@ def build():
     metal5_space = rules.get("Metal5.space")
     if miller_bottom.bottom - VB_SHEET_TOP < metal5_space - 1e-6 or miller_bottom.left - vcc_bottom.right < metal5_space - 1e-6:
         raise ValueError(f"{NAME}: the Miller MIM's Metal5 plate meets a VB plate")
+    plate_side = lef.WIDE_SPACING[-1][1] / 2
     for bottom in (vee_bottom, vcc_bottom, miller_bottom):
-        if bottom.left < template.SIDE_KEEPOUT - 1e-6 or s.width - bottom.right < template.SIDE_KEEPOUT - 1e-6:
-            raise ValueError(f"{NAME}: the MIM's Metal5 plate {bottom} reaches a side")
+        if bottom.left < plate_side - 1e-6 or s.width - bottom.right < plate_side - 1e-6:
+            raise ValueError(f"{NAME}: the MIM's Metal5 plate {bottom} lies under half of M5.f from a side")
 
     # VB: Metal5 sheet over the VEE-side plate, up to the VB stacks of RL and RA
     s.box("Metal5", vee_bottom.left, vee_bottom.bottom, vee_bottom.right, VB_SHEET_TOP)

@@ -36,6 +36,6 @@ XR1 E VEE VEE rppd w=1u l=3u
 XCM D XZ cap_cmim w=4.6u l=3.55u
 XRZ XZ X VEE rppd w=0.5u l=8u
 * Each MIM lists its top plate (TopMetal1) first, as Magic's LVS wants: C's top plate is on VEE, CU's on VCC.
-XC VEE VB cap_cmim w=22.4u l=7.8u
+XC VEE VB cap_cmim w=22.2u l=7.87u
 XCU VCC VB cap_cmim w=10.92u l=16u
 .ends cml_bias

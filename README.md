@@ -50,7 +50,7 @@ Beyond the rails and the VB track, a slice blocks these upper layers. Metal1 to 
 | cml_buf_1 | also the VB via pad, x = 8.45 to 8.75, y = 3.95 to 4.45 | the same pads | the rails |
 | cml_latch_1 | also the VB via pad, x = 6.45 to 6.75, y = 3.95 to 4.45 | the same pads | the rails |
 | cml_dff_1 | also two VB via pads, x = 6.45 to 6.75 and 20.85 to 21.15, y = 3.95 to 4.45 | the same pads | the rails |
-| cml_bias | also the pads of its via stacks to Metal5 and TopMetal1 | the MIM bottom plates and the sheet that joins them (VB), x = 0.11 to 23.71, y = 2.00 to 19.80, and x = 0.11 to 12.23, y = 2.00 to 28.24; the Miller MIM's bottom plate, x = 14.76 to 20.56, y = 22.00 to 26.75 | the top plate of MIM C and its strap (VEE), x = 1.20 to 22.62, y = 2.00 to 10.28; the top plate of MIM CU and its strap (VCC), x = 1.13 to 11.21, y = 12.08 to 28.24; the Miller MIM's top plate and its strap, x = 13.32 to 19.55, y = 23.115 to 25.635 |
+| cml_bias | also the pads of its via stacks to Metal5 and TopMetal1 | the MIM bottom plates and the sheet that joins them (VB), x = 0.30 to 23.70, y = 2.00 to 19.80, and x = 0.30 to 12.42, y = 2.00 to 28.24; the Miller MIM's bottom plate, x = 14.76 to 20.56, y = 22.00 to 26.75 | the top plate of MIM C and its strap (VEE), x = 1.29 to 22.71, y = 2.00 to 10.315; the top plate of MIM CU and its strap (VCC), x = 1.32 to 11.40, y = 12.08 to 28.24; the Miller MIM's top plate and its strap, x = 13.32 to 19.55, y = 23.115 to 25.635 |
 
 No horizontal Metal5 or TopMetal1 wire crosses cml_bias, so you place a bias slice at the end of a row.
 
