@@ -52,7 +52,7 @@ Beyond the rails and the VB track, a slice blocks these upper layers. Metal1 to 
 | cml_dff_1 | also two VB via pads, x = 6.45 to 6.75 and 20.85 to 21.15, y = 3.95 to 4.45 | the same pads | the rails |
 | cml_bias | also the pads of its via stacks to Metal5 and TopMetal1 | the MIM bottom plates and the sheet that joins them (VB), x = 0.30 to 23.70, y = 2.00 to 19.80, and x = 0.30 to 12.42, y = 2.00 to 28.24; the Miller MIM's bottom plate, x = 14.76 to 20.56, y = 22.00 to 26.75 | the top plate of MIM C and its strap (VEE), x = 1.29 to 22.71, y = 2.00 to 10.315; the top plate of MIM CU and its strap (VCC), x = 1.32 to 11.40, y = 12.08 to 28.24; the Miller MIM's top plate and its strap, x = 13.32 to 19.55, y = 23.115 to 25.635 |
 
-No horizontal Metal5 or TopMetal1 wire crosses cml_bias, so you place a bias slice at the end of a row. Its MIM plates keep half of M5.f (0.60 um) and of TM1.b (1.64 um) from both sides, so two bias slices abut in every flip. The kit's KLayout deck, which sign-off's `abutment` check runs, does not judge M5.e and M5.f between two abutting bias slices, because their VB tracks join the two plates into one shape; the generator of cml_bias fails instead when a Metal5 plate lies less than 0.30 um from a side.
+No horizontal Metal5 or TopMetal1 wire crosses cml_bias, so you place a bias slice at the end of a row. Its MIM plates keep half of M5.f (0.60 um) and of TM1.b (1.64 um) from both sides, so two bias slices abut in every flip. The kit's KLayout deck, which sign-off's `abutment` check runs, passed two abutting bias slices whose plates lay 0.22 um apart, where their VB tracks join the two plates into one shape, so the generator of cml_bias fails when a Metal5 plate lies less than 0.30 um from a side.
 
 Each slice's LEF obstructions also hold a router at the kit's wide-metal spacing: a part of the slice's metal on Metal2 to Metal5 wider than 0.39 um that holds an obstruction gets a ring of 0.03 um, and one wider than 10 um a ring of 0.39 um, inside the slice's sides. The router keeps only 0.21 um from an obstruction, and without the rings it ran a wire 0.22 um under cml_bias's MIM plate, where the kit's DRC asks 0.60 um.
 
